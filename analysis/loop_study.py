@@ -7,9 +7,7 @@ import argparse
 
 import numpy as np
 
-FULL_SCALE = 0.8
-STEP = 0.2
-THRESHOLDS = np.array([-0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7])
+from ideal_loop import FULL_SCALE, STEP, modulate
 
 
 def blackman_harris(count):
@@ -20,26 +18,16 @@ def blackman_harris(count):
 
 
 def run(points, c1, offsets, dither, seed, osr=16, amplitude_dbfs=-6.0):
-    c2 = 2.0
-    a1 = 2.0 / c1
-    a2 = 1.0 / (c1 * c2)
     band_bins = points // (2 * osr)
     tone_bin = int(band_bins / 5) | 1
     amplitude = FULL_SCALE * 10 ** (amplitude_dbfs / 20)
     x = amplitude * np.sin(2 * np.pi * tone_bin * np.arange(points) / points)
     rng = np.random.default_rng(seed)
     bits = rng.integers(0, 2, size=(points, 2))
-    dither_levels = (2 * bits[:, 0] + bits[:, 1] - 1.5) / 1.5 * STEP / 8 if dither else np.zeros(points)
-    thresholds = THRESHOLDS + offsets
-    v1 = v2 = 0.0
-    y = np.empty(points)
-    swing1 = swing2 = 0.0
-    for n in range(points):
-        level = x[n] + a1 * v1 + a2 * v2 + dither_levels[n]
-        y[n] = (np.count_nonzero(level > thresholds) - 4) * STEP
-        swing1 = max(swing1, abs(v1))
-        swing2 = max(swing2, abs(v2))
-        v1, v2 = v1 + c1 * (x[n] - y[n]), v2 + c2 * v1
+    dither_levels = (2 * bits[:, 0] + bits[:, 1] - 1.5) / 1.5 * STEP / 8 if dither else None
+    y, v1, v2 = modulate(x, c1=c1, offsets=offsets, dither=dither_levels)
+    swing1 = np.max(np.abs(v1))
+    swing2 = np.max(np.abs(v2))
     window = blackman_harris(points)
     spectrum = np.abs(np.fft.rfft(y * window)) ** 2
     signal = spectrum[tone_bin - 3:tone_bin + 4].sum()
@@ -56,7 +44,7 @@ def main():
     parser.add_argument("--seeds", type=int, default=8)
     parser.add_argument("--offset-mv", type=float, default=0.0, help="comparator offset sigma at the latch")
     parser.add_argument("--gain", type=float, default=0.21, help="summer gain to the latch")
-    parser.add_argument("--c1", type=float, default=1.0)
+    parser.add_argument("--c1", type=float, default=0.8)
     parser.add_argument("--dither", action="store_true")
     parser.add_argument("--osr", type=int, default=16)
     arguments = parser.parse_args()

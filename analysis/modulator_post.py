@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Figures of a whole-modulator run from the waveforms its deck wrote.
+
+usage: modulator_post.py [RECORD]   (default: $SIGNOFF_DIR/modulator.txt)
+
+RECORD columns: time, clk_out, rst_n, code0..code3, input (differential, at the source), v1, v2.
+Prints err_pct, swing1_v, swing2_v and cycles.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from decimation import RecordError, error_pct  # noqa: E402
+
+LEAD_IN = 64
+MEASURED = 256
+COLUMNS = ["time", "clk_out", "rst_n", "code0", "code1", "code2", "code3", "input", "v1", "v2"]
+
+
+def read_record(path):
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{path}: {error}") from error
+    if len(names) != len(COLUMNS) or rows.shape[1] != len(COLUMNS):
+        raise RecordError(f"{path}: {len(COLUMNS)} columns expected ({' '.join(COLUMNS)}), found {len(names)}")
+    if not np.all(np.isfinite(rows)):
+        raise RecordError(f"{path}: a value is not a number")
+    if np.any(np.diff(rows[:, 0]) < 0):
+        raise RecordError(f"{path}: time runs backwards")
+    return {name: rows[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def falling_edges(time, wave, threshold):
+    above = wave > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (wave[index] - threshold) / (wave[index] - wave[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def figures(record, vdd):
+    time = record["time"]
+    threshold = vdd / 2
+    released = np.nonzero(record["rst_n"] > threshold)[0]
+    if len(released) == 0:
+        raise RecordError("rst_n never rises")
+    edges = falling_edges(time, record["clk_out"], threshold)
+    edges = edges[edges > time[released[0]]]
+    needed = LEAD_IN + MEASURED + 1
+    if len(edges) < needed:
+        raise RecordError(f"{len(edges)} clk_out cycles after reset, {needed} needed: the record is truncated")
+    edges = edges[:needed]
+    inputs = np.interp(edges, time, record["input"])
+    weights = [1, 2, 4, 8]
+    codes = sum(weight * (np.interp(edges, time, record[f"code{bit}"]) > threshold)
+                for bit, weight in enumerate(weights))
+    window = (time >= edges[LEAD_IN]) & (time <= edges[-1])
+    return {
+        "err_pct": error_pct(codes, inputs, LEAD_IN, MEASURED),
+        "swing1_v": float(np.max(np.abs(record["v1"][window]))),
+        "swing2_v": float(np.max(np.abs(record["v2"][window]))),
+        "cycles": len(edges),
+    }
+
+
+def main():
+    if len(sys.argv) > 2:
+        raise SystemExit(__doc__.strip())
+    path = Path(sys.argv[1]) if len(sys.argv) == 2 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "modulator.txt"
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        result = figures(read_record(path), vdd)
+    except RecordError as error:
+        print(f"modulator_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

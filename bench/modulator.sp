@@ -1,0 +1,4 @@
+* Shimra whole modulator, fast mode, -6 dBFS sine
+.param lowpower=0 clock_period=25n
+.include bench/modulator.inc
+.end

@@ -1,0 +1,53 @@
+// Data weighted averaging of the eight DAC units, with the output code and the dither bits.
+module dwa (
+    input  logic       clk,           // clk_out, rises at the start of phase 1
+    input  logic       rst_n,
+    input  logic       dwa_en,
+    input  logic       dither_en,
+    input  logic [7:0] thermometer,   // comparator k high above threshold k
+    output logic [7:0] select,        // unit k to refp in phase 2
+    output logic [3:0] code,          // y[n] during cycle n + 1
+    output logic [1:0] dither_high,
+    output logic [1:0] dither_low
+);
+
+  logic [3:0]  count;
+  logic [2:0]  pointer;
+  logic [2:0]  start;
+  logic [15:0] random;
+  logic [15:0] span;
+  logic        feedback;
+
+  // count rather than decode the thermometer code, so a bubble cannot break contiguity
+  always_comb begin
+    count = 4'd0;
+    for (int unit = 0; unit < 8; unit++) count = count + {3'd0, thermometer[unit]};
+  end
+
+  // UNIT SELECTION
+  // count units from the pointer; the upper byte of the shifted span wraps onto unit 0
+  assign start  = dwa_en ? pointer : 3'd0;
+  assign span   = {8'd0, 8'hff >> (4'd8 - count)} << start;
+  assign select = span[7:0] | span[15:8];
+
+  // DITHER SEQUENCE
+  // leave the all-zero state too: an unreset register (d_cosim sees no reset edge at time zero) would lock there
+  assign feedback = random[15] ^ random[13] ^ random[12] ^ random[10] ^ (random == 16'd0);
+
+  // REGISTERS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pointer <= 3'd0;
+      code    <= 4'd0;
+      random  <= 16'hace1;
+    end else begin
+      pointer <= dwa_en ? pointer + count[2:0] : 3'd0;
+      code    <= count;
+      random  <= {random[14:0], feedback};
+    end
+  end
+
+  assign dither_high = dither_en ? {random[7], random[0]} : 2'b00;
+  assign dither_low  = dither_en ? ~{random[7], random[0]} : 2'b00;
+
+endmodule

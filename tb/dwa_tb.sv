@@ -1,0 +1,112 @@
+// Self-checking bench of the DWA logic: pointer modulo eight, contiguous selection, balanced use.
+`timescale 1ns / 1ps
+module dwa_tb;
+
+  localparam int RandomCodes = 65536;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       dwa_en = 1'b1;
+  logic       dither_en = 1'b0;
+  logic [7:0] thermometer = 8'd0;
+  logic [7:0] select;
+  logic [3:0] code;
+  logic [1:0] dither_high, dither_low;
+
+  dwa dut (.*);
+
+  int failures = 0;
+  int codes = 0;
+  int pointer = 0;
+  int uses[8];
+  int seed = 20261219;
+  int last_count = 0;
+  int dither_changes = 0;
+  logic [1:0] last_dither = 2'b00;
+
+  always #25 clk = ~clk;
+
+  function automatic logic [7:0] expected_select(int from, int count);
+    logic [7:0] mask = 8'd0;
+    for (int step = 0; step < count; step++) mask[(from + step) % 8] = 1'b1;
+    return mask;
+  endfunction
+
+  function automatic int ones(logic [7:0] value);
+    int total = 0;
+    for (int bit_index = 0; bit_index < 8; bit_index++) total += value[bit_index];
+    return total;
+  endfunction
+
+  task automatic fail(string what, int count);
+    failures++;
+    if (failures <= 20)
+      $display("FAIL %s: code %0d, pointer %0d, select %b, output code %0d", what, count, pointer, select, code);
+  endtask
+
+  // one cycle: thermometer after the falling edge, checks, then the rising edge
+  task automatic apply(int count, bit bubble, bit balanced);
+    logic [7:0] value;
+    int low, high, swap;
+    value = 8'hff >> (8 - count);
+    if (count == 0) value = 8'd0;
+    if (bubble && count > 0 && count < 8) begin
+      swap = count - 1;
+      value[swap] = 1'b0;
+      value[count] = 1'b1;
+    end
+    @(negedge clk);
+    thermometer = value;
+    #1;
+    codes++;
+    if (ones(select) != count) fail("unit count", count);
+    if (select !== expected_select(dwa_en ? pointer : 0, count)) fail("selection", count);
+    if (dwa_en && dut.pointer !== 3'(pointer)) fail("pointer", count);
+    if (code !== 4'(last_count)) fail("registered code", count);
+    for (int unit = 0; unit < 8; unit++) uses[unit] += select[unit];
+    low = uses[0];
+    high = uses[0];
+    foreach (uses[unit]) begin
+      low = uses[unit] < low ? uses[unit] : low;
+      high = uses[unit] > high ? uses[unit] : high;
+    end
+    if (balanced && high - low > 1) fail("use counts", count);
+    if (dither_en ? (dither_high !== ~dither_low) : (dither_high !== 2'b00 || dither_low !== 2'b00))
+      fail("dither bits", count);
+    if (dither_high !== last_dither) dither_changes++;
+    last_dither = dither_high;
+    @(posedge clk);
+    pointer = dwa_en ? (pointer + count) % 8 : 0;
+    last_count = count;
+  endtask
+
+  initial begin
+    foreach (uses[unit]) uses[unit] = 0;
+    repeat (2) @(posedge clk);
+    #3 rst_n = 1'b1;
+
+    // EVERY CODE, TWICE ROUND
+    for (int round = 0; round < 2; round++)
+      for (int count = 0; count <= 8; count++) apply(count, 1'b0, 1'b1);
+
+    // RANDOM CODES, SOME WITH BUBBLES, DITHER ON
+    dither_en = 1'b1;
+    for (int index = 0; index < RandomCodes; index++)
+      apply($unsigned($random(seed)) % 9, ($unsigned($random(seed)) % 16) == 0, 1'b1);
+
+    if (dither_changes < RandomCodes / 2) begin
+      failures++;
+      $display("FAIL dither sequence: %0d changes in %0d cycles", dither_changes, RandomCodes);
+    end
+
+    // PLAIN THERMOMETER SELECTION
+    dwa_en = 1'b0;
+    dither_en = 1'b0;
+    for (int index = 0; index < 256; index++) apply($unsigned($random(seed)) % 9, 1'b0, 1'b0);
+
+    $display("codes = %0d", codes);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
