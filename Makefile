@@ -32,8 +32,10 @@ modulator: cosim
 	$(SIGNOFF) sim signoff/shimra.toml modulator --corner tt
 
 # WHAT CI RUNS
-test: all pytest
-	$(SIGNOFF) run signoff/shimra.toml
+# Whole runs take about an hour each, so signoff runs one a core.
+JOBS ?= $(shell nproc)
+test: tables cosim logic pytest
+	$(SIGNOFF) run signoff/shimra.toml -j $(JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q analysis/tests

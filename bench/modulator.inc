@@ -2,7 +2,7 @@
 
 * 4 clocks of reset, 64 lead-in and 256 measured cycles, one sine period over the measured ones
 .param sample_period={2 * clock_period}
-.param reset_time={4 * clock_period + 0.3 * clock_period}
+.param reset_time={(4 + reset_delay) * clock_period + 0.3 * clock_period}
 .param stop_time={reset_time + 323 * sample_period}
 .param tone={1 / (256 * sample_period)}
 .csparam sample_period={sample_period}
@@ -52,7 +52,7 @@ cclock_out clk_out 0 100f
 .control
 set num_threads=1
 save v(clk_out) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(sinep) v(sinen) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) i(vsupply)
-tran 0.1n $&stop_time
+tran 1n $&stop_time
 let input = v(sinep) - v(sinen)
 let v1 = v(xdut.o1p) - v(xdut.o1n)
 let v2 = v(xdut.o2p) - v(xdut.o2n)

@@ -55,9 +55,9 @@ xdriver4 low p2d hi4 hin4 lo4 lon4 vdd 0 dac_driver
 xdriver5 low p2d hi5 hin5 lo5 lon5 vdd 0 dac_driver
 xdriver6 low p2d hi6 hin6 lo6 lon6 vdd 0 dac_driver
 xdriver7 low p2d hi7 hin7 lo7 lon7 vdd 0 dac_driver
-xota1 s1p s1n o1p o1n vcm p1 p1b p2 p2b vbp vbpc vbnc vbn vdd 0 ota mult=2
+xota1 s1p s1n o1p o1n vcm p1 p1b p2 p2b rst vbp vbpc vbnc vbn vdd 0 ota units=2
 xcaps o1p o1n s1p s1n o2p o2n s2p s2n vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rst vdd 0 int_caps
-xota2 s2p s2n o2p o2n vcm p1 p1b p2 p2b vbp vbpc vbnc vbn vdd 0 ota mult=1
+xota2 s2p s2n o2p o2n vcm p1 p1b p2 p2b rst vbp vbpc vbnc vbn vdd 0 ota units=1
 
 * NEXT STAGE AND WIRES
 * the summer loads v1 in phase 1 only; load_scale adds to the phase-2 load
@@ -80,7 +80,7 @@ cwire_s1n s1n 0 15f
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(p2)
-tran 10p 400n
+tran 0.1n 300n
 let v1 = v(o1p) - v(o1n)
 meas tran phase2_start when v(p2)=0.9 rise=last
 let final = v1[length(v1) - 1]

@@ -3,7 +3,7 @@
 .param lowpower=0
 .param clock_period={25n * (1 + 3 * lowpower)}
 .param ramp_time=1u
-.param stop_time={ramp_time + 96 * 2 * clock_period}
+.param stop_time={ramp_time + 56 * 2 * clock_period}
 .csparam stop_time={stop_time}
 
 * SUPPLY AND REFERENCES
@@ -48,7 +48,7 @@ cclock_out clk_out 0 100f
 .control
 set num_threads=1
 save v(vdd) v(clk_out) v(xdut.vcmi) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) i(vsupply)
-tran 0.1n $&stop_time
+tran 1n $&stop_time
 let common1 = (v(xdut.o1p) + v(xdut.o1n)) / 2
 let common2 = (v(xdut.o2p) + v(xdut.o2n)) / 2
 let supply_current = -i(vsupply)

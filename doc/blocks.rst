@@ -60,8 +60,8 @@ Ports
 =============  =========================================================================
 Cell           Ports, in order
 =============  =========================================================================
-bias           ibias lowpower vcmi vbp vbpc vbnc vbn vdd vss (bias lines may grow)
-ota            inp inn outp outn vcm p1 p1b p2 p2b <bias lines> vdd vss
+bias           ibias lowpower vcmi vbp vbpc vbnc vbn vdd vss
+ota            inp inn outp outn vcm p1 p1b p2 p2b rst vbp vbpc vbnc vbn vdd vss
 bootstrap      in gate p1d p1db vdd vss
 dac_array      inp inn gatep gaten refp refn vcmi sump sumn p1 p2
                hin0..hin7 lo0..lo7 lon0..lon7 hi0..hi7 vdd vss

@@ -23,11 +23,11 @@ xdriver4 select4 p2d hi4 hin4 lo4 lon4 vdd vss dac_driver
 xdriver5 select5 p2d hi5 hin5 lo5 lon5 vdd vss dac_driver
 xdriver6 select6 p2d hi6 hin6 lo6 lon6 vdd vss dac_driver
 xdriver7 select7 p2d hi7 hin7 lo7 lon7 vdd vss dac_driver
-xota1 s1p s1n o1p o1n vcm p1 p1b p2 p2b vbp vbpc vbnc vbn vdd vss ota mult=2
+xota1 s1p s1n o1p o1n vcm p1 p1b p2 p2b rst vbp vbpc vbnc vbn vdd vss ota units=2
 
 * SECOND INTEGRATOR
 xcaps o1p o1n s1p s1n o2p o2n s2p s2n vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rst vdd vss int_caps
-xota2 s2p s2n o2p o2n vcm p1 p1b p2 p2b vbp vbpc vbnc vbn vdd vss ota mult=1
+xota2 s2p s2n o2p o2n vcm p1 p1b p2 p2b rst vbp vbpc vbnc vbn vdd vss ota units=1
 
 * QUANTIZER
 xsummer inp inn gatep gaten o1p o1n o2p o2n vcm refp refn sump sumn p1d p1db p2 p2b p2d p2db

@@ -1,0 +1,4 @@
+* Shimra whole modulator, fast mode, -6 dBFS sine, rst_n released one clock period late
+.param lowpower=0 clock_period=25n reset_delay=1
+.include bench/modulator.inc
+.end

@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each failure met while building the circuit, with its cause and fix. Figures are from the named
+bench at the named corner, schematic level.
+
+OTA and bias
+------------
+
+- **OTA1 drew the same current as OTA2 (341 uA each).** The kit's device cells have their own
+  ``mult`` parameter, so ``m={mult}`` silently took theirs (1). The size parameter is now ``units``.
+- **Output common mode 44 mV low (0.856 V, ota_op, tt).** Sinks mirrored from one 3.5 um diode
+  carried 7% more than designed, and the switched-capacitor CMFB passes a gate offset straight to
+  the output common mode. Matched devices are now fingers of their replica's width: 0.889 to
+  0.894 V.
+- **PMOS cascode margin 0.026 V at ss_hot with the output at 1.3 V.** The resistor-set load drop
+  grows 14% with resistors high, and 0.41 V must hold two saturation voltages. Wider loads and
+  cascodes, drop set to 0.2 V: 0.077 V.
+- **DC gain 57.8 dB at ff_hot.** Fold-node resistance (input-pair gds, sinks near the saturation
+  edge, cascodes at L 0.5). Cascodes at L 1, sinks longer and wider: 62.7 dB.
+- **Sink flicker noise was 90% of the low-power in-band noise.** Sinks at L 2 with four times the
+  area: 20.9 to 12.6 uV rms at tt.
+- **vbn took about ten cycles to settle after the supply ramp.** The L 2 sinks put about 20 pF on
+  vbn, charged by 10 uA. The vbn branch now runs 40 uA and settles within five cycles.
+- **Mismatch gave 55 mV sigma on the output common mode and negative headroom.** Copies made
+  with ``m`` share one draw, which the kit scales only by its own ``mult``. ``mult`` is now set
+  equal to ``m``, and the replicas were widened: 8 mV sigma.
+- **Whole-circuit benches started with both OTA outputs at the rail (settle, tt: a 0.052 V step
+  and 251 ns).** The CMFB gate has no DC path, reset holds phase 2 so its capacitors are never
+  refreshed, and the operating point left the gate near ground. In reset the CMFB gate is now
+  tied to vbp and the integrator outputs to vcm, so every node starts at its balance: 0.639 V
+  step, 8.9 ns.
+
+Clocks and switches
+-------------------
+
+- **Phase gap 0.13 ns (phase_gaps, tt).** The non-overlap feedback sensed only p1d (p2d), so a
+  complement that lags one inverter was still on. The feedback now waits for both p1d low and
+  p1db high, then two L 0.6 um inverters: 0.51 ns at tt, 0.42 ns at ff_hot.
+- **clk_out rose during the charge transfer.** It came from the divider, which leads the
+  non-overlap chain by 1.2 ns, so the DWA pointer could move the reference switches in phase 2.
+  clk_out now comes from the p1 driver chain and rises 0.61 to 1.00 ns after p2d is off.
+- **Bootstrap off device above its rating (not fixed).** In the standard bootstrap one off nfet
+  sees 2.03 to 2.21 V drain to source while the gate is boosted. Its gate-drain voltage stays
+  under 1.4 V and it carries only leakage.
+
+Logic
+-----
+
+- **Dither stuck at zero in the first d_cosim run.** d_cosim gave the logic no reset edge at time
+  zero, so the LFSR started at zero and stayed there. The LFSR now leaves the all-zero state by
+  itself, and dwa_tb fails when the dither bits change in fewer than half the cycles.
+- **Dither bits read as zero through the output vector.** The wrapper left two bits of its
+  output vector undriven, and the dither moved to the wrong bits. The vector is now 16 bits with
+  no gap.
+- **Logic inputs and outputs scrambled.** d_cosim takes the first node of a vector as its top
+  bit. The top level lists the nodes from the top bit down.
+
+Quantizer
+---------
+
+- **14 mV of hysteresis (comparator_offset, tt).** An SR latch hung straight on the latch nodes
+  loaded them unequally, by its held state. Each latch node now drives an equal inverter, and
+  the SR latch sits behind them: 0.006 mV.
+- **Reference taps 4 mV low after each strobe.** With the tail left floating between strobes
+  it crept up for tens of ns, the input devices never turned fully off, and the floating
+  reference gates did not get their charge back. The tail is now pulled to vdd between strobes.
+- **The comparator_offset bench stalled at the pulse corners.** The 0 V source that reads the
+  input charge sat straight on the summing node. 10 ohm of wire in series fixed it.
+- **Offset 4.1 mV sigma against a 1.67 mV budget (comparator_offset, tt, 8 samples; not
+  fixed).** Not yet traced to its devices; the row stands in ``signoff/pending``.
