@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all tables cosim logic modulator test pytest clean
+.PHONY: all tables cosim logic modulator plot test pytest clean
 
 all: tables cosim logic modulator
 
@@ -30,6 +30,12 @@ $(BUILD)/tb/dwa_tb: rtl/dwa.sv tb/dwa_tb.sv
 # WHOLE MODULATOR AT TT
 modulator: cosim
 	$(SIGNOFF) sim signoff/shimra.toml modulator --corner tt
+
+# PLOT OF THE TT RUN
+# doc/modulator_tt.png is written here from the record that `make modulator` leaves
+RECORD := $(BUILD)/signoff/shimra.sim.modulator/spec/modulator/tt/modulator.txt
+plot:
+	$(PYTHON) analysis/plot_modulator.py $(RECORD) doc/modulator_tt.png "modulator, fast mode, -6 dBFS, tt, schematic (whole-tt)"
 
 # WHAT CI RUNS
 # Whole runs take about an hour each, so signoff runs one a core.

@@ -69,3 +69,18 @@ Quantizer
   input charge sat straight on the summing node. 10 ohm of wire in series fixed it.
 - **Offset 4.1 mV sigma against a 1.67 mV budget (comparator_offset, tt, 8 samples; not
   fixed).** Not yet traced to its devices; the row stands in ``signoff/pending``.
+
+Whole circuit
+-------------
+
+- **First whole run at tt stopped by its 45-minute time-out.** One fast-mode run takes 50
+  minutes of CPU on the schematic (about 6 s a sampling cycle, 450 time points a cycle). The
+  benches now allow 90 minutes (``modulator``, ``modulator_late``) and 180 (``modulator_lp``).
+- **err_pct 2.77% in the first whole run (tt, an earlier comparator).** In about eight cycles
+  the DAC took one level more or less than the registered code. With the present comparator the
+  fast run reads 0.166%.
+- **err_pct 3.11% in low power and 1.38% with rst_n one clock later (tt; not fixed).** The same
+  slip: in 3 cycles of each run the v1 step shows a DAC level one away from the code registered
+  for that cycle. A comparator driven 1 uV to 1 mV past its trip point decides within 1.3 ns
+  with no double set on its SR latch (a copy of the comparator_offset deck, tt, sample 1), so
+  slow decisions are not yet shown to be the cause. Listed in ``signoff/pending``.

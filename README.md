@@ -47,16 +47,21 @@ loads; nothing is drawn or extracted yet), and names its run:
 - **blocks**: `signoff run` of this configuration without its three whole-circuit benches, every
   corner, 2026-12-20.
 
+![Decimated output against the input, and both integrators, fast mode at tt](doc/modulator_tt.png)
+
+`doc/modulator_tt.png` is written by `analysis/plot_modulator.py` (`make plot`) from the whole-tt
+record.
+
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
 | err_pct, fast mode (`function`) | at most 1% | 0.166% | tt | whole-tt |
-| err_pct, fast mode, every corner (`function_corners`) | at most 1% | CORNER_ERR | worst corner | whole-corners |
-| err_pct, low-power mode (`function_lowpower`) | at most 1% | LP_ERR | tt | whole-tt |
-| err_pct, rst_n one clock later (`function_late`) | at most 1%, within 0.05% of `function` | LATE_ERR | tt | whole-tt |
-| supply current, fast mode (`idd_fast`) | at most 3.2 mA | 1.34 mA | tt | whole-tt |
-| supply current, low-power mode (`idd_lowpower`) | at most 1.0 mA | LP_IDD | tt | whole-tt |
-| v1 swing, peak of the waveform (`swing1`) | at most 0.3 V | SWING1 | worst corner | whole-tt, whole-corners |
-| v2 swing, peak of the waveform (`swing2`) | at most 0.3 V | SWING2 | worst corner | whole-tt, whole-corners |
+| err_pct, fast mode, every corner (`function_corners`) | at most 1% | 0.208% (ff_hot); 0.126% to 0.208% | every corner | whole-tt, whole-corners |
+| err_pct, low-power mode (`function_lowpower`) | at most 1% | **3.11%, not met** | tt | whole-tt |
+| err_pct, rst_n one clock later (`function_late`) | at most 1%, within 0.05% of `function` | **1.38%, not met** | tt | whole-tt |
+| supply current, fast mode (`idd_fast`) | at most 3.2 mA | 1.34 mA (1.26 to 1.42 mA over corners) | tt | whole-tt, whole-corners |
+| supply current, low-power mode (`idd_lowpower`) | at most 1.0 mA | 0.351 mA | tt | whole-tt |
+| v1 swing, peak of the waveform (`swing1`) | at most 0.3 V | **0.364 V at ss_hot, not met**; 0.279 to 0.291 V elsewhere | every corner | whole-tt, whole-corners |
+| v2 swing, peak of the waveform (`swing2`) | at most 0.3 V | 0.266 V (ss_hot) | every corner | whole-tt, whole-corners |
 | OTA1 settling to 0.1% (`settle`) | at most 20 ns | 8.84 ns (tt), 11.98 ns (ss_hot) | every corner | blocks |
 | v1 step for the 0.8 V transfer (`settle_step`) | 0.62 to 0.66 V | 0.638 to 0.639 V | every corner | blocks |
 | phase margin, OTA1 / OTA2 | at least 60 deg | 71.9 / 69.2 deg | worst corner and mode | blocks |
@@ -74,17 +79,25 @@ Other figures at tt (whole-tt and blocks): summer gain 0.143 from x to the latch
 comparator input 85 fF and decision 1.2 ns for 1 mV, eight comparators 148 uA at 20 MHz, ladder
 40 uA.
 
+Low-power mode and the late-reset run miss the 1% row for one cause, listed in
+`signoff/pending`: in about 1% of cycles the DAC feeds back one level more or less than the code
+that the logic registers for the same cycle (3 of the 256 measured cycles in `modulator_lp` and
+in `modulator_late`, none in `modulator` at any corner), which the noise shaping does not remove. We read this
+from the recorded codes and the v1 steps; what moves the count between the DAC and the register
+is not found yet.
+
 Not built yet, and listed in `signoff/pending`: the real-number model (SNDR, SFDR and the
 agreement figure), the layout and extraction of the DAC array, the OpenROAD flow and reset test
 of the DWA logic. Until the model exists, no SNDR or SFDR figure is claimed.
 
 The swing figure is the peak of the whole waveform over the 256 measured cycles, transients at
-the phase edges included. At tt the v1 peak (0.291 V) is a kick 2 ns into phase 2; from 5 ns
+the phase edges included, so the kick at the start of phase 2 sets it: 0.364 V at ss_hot, where
+the settled v1 stays within 0.19 V. At tt the v1 peak (0.291 V) is a kick 2 ns into phase 2; from 5 ns
 after the clk_out edge that starts phase 2 to the end of the cycle, v1 stays within 0.18 V and v2
 within 0.21 V (whole-tt, read from the waveforms).
 
 CPU time of one run at tt, one thread, with four other ngspice runs on the machine: `modulator`
-50.5 minutes, `modulator_lp` LP_CPU minutes.
+50.5 minutes, `modulator_lp` 57.8 minutes (user time as `time` printed it).
 
 ## Use
 
@@ -99,7 +112,7 @@ The project needs `signoff`, the sign-off command installed on this machine. Its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, which lists every row, block and planted fault not yet built or met,
 with its reason. CI also needs ngspice 45 (with d_cosim and vlnggen), Icarus Verilog and
-Verilator, which the machine provides, and installs numpy and pytest.
+Verilator, which the machine provides, and installs numpy, pytest and matplotlib.
 
 ## Files
 
