@@ -79,8 +79,13 @@ Whole circuit
 - **err_pct 2.77% in the first whole run (tt, an earlier comparator).** In about eight cycles
   the DAC took one level more or less than the registered code. With the present comparator the
   fast run reads 0.166%.
-- **err_pct 3.11% in low power and 1.38% with rst_n one clock later (tt; not fixed).** The same
-  slip: in 3 cycles of each run the v1 step shows a DAC level one away from the code registered
-  for that cycle. A comparator driven 1 uV to 1 mV past its trip point decides within 1.3 ns
-  with no double set on its SR latch (a copy of the comparator_offset deck, tt, sample 1), so
-  slow decisions are not yet shown to be the cause. Listed in ``signoff/pending``.
+- **err_pct 3.11% in low power and 1.38% with rst_n one clock later (tt; not fixed).** In 3
+  cycles of each run the v1 step shows a DAC level one away from the code registered for that
+  cycle, always where the code jumps by two or three levels, or right after such a slip. Cause, from a rerun
+  of ``modulator_late`` to 4.25 us with the logic nets saved: comparators 6, 5 and 4 fell 0.03
+  and 0.11 ns apart and d_cosim, whose outputs carry the 4 ns logic delay, delivered the falls of
+  select7 and select6 but lost the fall of select0 that the first change had scheduled. Phase 2
+  drove five units; the register took 4. The comparators decided in 1 ns and held, and the logic
+  alone passes 400 random cycles with staggered and glitching inputs. Fix to make: give the
+  logic one change per decision, or move the 4 ns out of d_cosim, then rerun the three whole
+  runs. Listed in ``signoff/pending``.

@@ -83,8 +83,14 @@ Low-power mode and the late-reset run miss the 1% row for one cause, listed in
 `signoff/pending`: in about 1% of cycles the DAC feeds back one level more or less than the code
 that the logic registers for the same cycle (3 of the 256 measured cycles in `modulator_lp` and
 in `modulator_late`, none in `modulator` at any corner), which the noise shaping does not remove. We read this
-from the recorded codes and the v1 steps; what moves the count between the DAC and the register
-is not found yet.
+from the recorded codes and the v1 steps. A rerun of `modulator_late` to its first slip, with the
+logic nets saved, shows the cause in the simulation of the logic, not in the circuit: comparators
+6, 5 and 4 fell 0.03 and 0.11 ns apart, the logic moved the count from 7 to 4, and d_cosim
+delivered the changes of select7 and select6 but never the fall of select0, so phase 2 drove five
+units while the register took 4. Four hundred random cycles of the logic alone, with changes
+staggered by up to 1 ns and glitches on unchanged bits, gave no slip, so the loss needs changes
+closer together than these. The fix is the next step; until then the fast-mode figures stand on
+runs without a slip, not on a logic simulation known to be sound.
 
 Not built yet, and listed in `signoff/pending`: the real-number model (SNDR, SFDR and the
 agreement figure), the layout and extraction of the DAC array, the OpenROAD flow and reset test
