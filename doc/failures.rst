@@ -59,10 +59,10 @@ Logic
 Quantizer
 ---------
 
-- **14 mV of hysteresis (comparator_offset, tt).** An SR latch hung straight on the latch nodes
+- **14 mV of hysteresis (comparator_offset, tt; figure from the block's first cut, not rerun).** An SR latch hung straight on the latch nodes
   loaded them unequally, by its held state. Each latch node now drives an equal inverter, and
   the SR latch sits behind them: 0.006 mV.
-- **Reference taps 4 mV low after each strobe.** With the tail left floating between strobes
+- **Reference taps 4 mV low after each strobe (first cut, not rerun).** With the tail left floating between strobes
   it crept up for tens of ns, the input devices never turned fully off, and the floating
   reference gates did not get their charge back. The tail is now pulled to vdd between strobes.
 - **The comparator_offset bench stalled at the pulse corners.** The 0 V source that reads the

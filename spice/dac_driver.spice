@@ -1,11 +1,14 @@
 .subckt dac_driver sel p2d hi hin lo lon vdd vss
 
 * SELECT
+* minimum inverter; it loads only the two low-side gates below
 xsel_bar_n sel_bar sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsel_bar_p sel_bar sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HIGH REFERENCE
-* hin drives a 12 um refp pfet, about 60 fF with wire
+* hin drives a 12 um refp pfet, about 60 fF with wire. NAND of sel and p2d: 2 um stacked nfets
+* pull hin low (refp on) as fast as the pfets release it.
+* hi drives the 4 um refn gate of the n-side unit; skewed pfet for a fast rising edge.
 xhin_na hin sel hin_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhin_nb hin_mid p2d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhin_pa hin sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -14,6 +17,7 @@ xhi_n hi hin vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xhi_p hi hin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOW REFERENCE
+* the same NAND on sel_bar; lo drives the 4 um refn nfet of the p-side unit
 xlon_na lon sel_bar lon_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlon_nb lon_mid p2d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlon_pa lon sel_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

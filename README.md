@@ -75,6 +75,12 @@ record.
 | least phase gap, both edges | at least 0.3 ns | 0.42 ns | ff_hot | blocks |
 | DWA bench | 0 failures over at least 65536 codes | 0 of 65810 | RTL | blocks |
 
+The `quantizer` and `comparator_offset` benches still drive the summer from ideal pulse
+sources through 50 ohm and from a behavioural stand-in for the bootstrapped gate, not from
+`phase_gen` and `bootstrap`; their figures are of the quantizer under those clocks. The
+whole-circuit runs use the real blocks. Driving both benches from the real blocks, through one
+shared include (the two decks now repeat their supplies, clocks and loads), is still to do.
+
 Other figures at tt (whole-tt and blocks): summer gain 0.143 from x to the latch inputs,
 comparator input 85 fF and decision 1.2 ns for 1 mV, eight comparators 148 uA at 20 MHz, ladder
 40 uA.
