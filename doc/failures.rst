@@ -89,3 +89,7 @@ Whole circuit
   alone passes 400 random cycles with staggered and glitching inputs. Fix to make: give the
   logic one change per decision, or move the 4 ns out of d_cosim, then rerun the three whole
   runs. Listed in ``signoff/pending``.
+- **swing1 0.364 V at ss_hot against 0.3 V (modulator, ss_hot; not fixed).** The figure is the
+  peak of the whole v1 waveform, and the peak is a kick 2.7 ns into phase 2, when the DAC charge
+  meets OTA1 before it responds; the settled v1 stays within 0.19 V. Fix to try: a faster first
+  response of OTA1 at ss_hot or a slower top-plate edge. Listed in ``signoff/pending``.
