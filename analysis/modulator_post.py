@@ -3,8 +3,9 @@
 
 usage: modulator_post.py [RECORD]   (default: $SIGNOFF_DIR/modulator.txt)
 
-RECORD columns: time, clk_out, rst_n, code0..code3, input (differential, at the source), v1, v2.
-Prints err_pct, swing1_v, swing2_v and cycles.
+RECORD columns: time, clk_out, rst_n, code0..code3, input (differential, at the source), v1, v2,
+p2d and hin0..hin7 (the refp gates of the p-side units, low when driven).
+Prints err_pct, swing1_v, swing2_v, dac_slips and cycles.
 """
 import os
 import sys
@@ -17,7 +18,9 @@ from decimation import RecordError, error_pct  # noqa: E402
 
 LEAD_IN = 64
 MEASURED = 256
-COLUMNS = ["time", "clk_out", "rst_n", "code0", "code1", "code2", "code3", "input", "v1", "v2"]
+UNITS = 8
+COLUMNS = (["time", "clk_out", "rst_n", "code0", "code1", "code2", "code3", "input", "v1", "v2", "p2d"]
+           + [f"hin{unit}" for unit in range(UNITS)])
 
 
 def read_record(path):
@@ -43,6 +46,43 @@ def falling_edges(time, wave, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def rising_edges(time, wave, threshold):
+    return falling_edges(time, -wave, -threshold)
+
+
+def read_codes(record, times, threshold):
+    return sum(weight * (np.interp(times, record["time"], record[f"code{bit}"]) > threshold)
+               for bit, weight in enumerate([1, 2, 4, 8]))
+
+
+def dac_slips(record, threshold, released):
+    """Phase-2 transfers whose count of units at refp differs from the code registered next.
+
+    The drive is read just before p2d falls; the code that the register takes at the next rising
+    clk_out edge is read at the falling edge after it, as the codes of err_pct are.
+    """
+    time = record["time"]
+    ends = falling_edges(time, record["p2d"], threshold)
+    ends = ends[ends > released]
+    rises = rising_edges(time, record["clk_out"], threshold)
+    falls = falling_edges(time, record["clk_out"], threshold)
+    slips = 0
+    checked = 0
+    for end in ends:
+        later_rises = rises[rises > end]
+        if len(later_rises) == 0:
+            break
+        later_falls = falls[falls > later_rises[0]]
+        if len(later_falls) == 0:
+            break
+        driven = sum(np.interp(end - 0.2e-9, time, record[f"hin{unit}"]) < threshold for unit in range(UNITS))
+        slips += int(driven != read_codes(record, later_falls[0], threshold))
+        checked += 1
+    if checked == 0:
+        raise RecordError("no phase 2 with a registered code after reset")
+    return slips
+
+
 def figures(record, vdd):
     time = record["time"]
     threshold = vdd / 2
@@ -56,14 +96,13 @@ def figures(record, vdd):
         raise RecordError(f"{len(edges)} clk_out cycles after reset, {needed} needed: the record is truncated")
     edges = edges[:needed]
     inputs = np.interp(edges, time, record["input"])
-    weights = [1, 2, 4, 8]
-    codes = sum(weight * (np.interp(edges, time, record[f"code{bit}"]) > threshold)
-                for bit, weight in enumerate(weights))
+    codes = read_codes(record, edges, threshold)
     window = (time >= edges[LEAD_IN]) & (time <= edges[-1])
     return {
         "err_pct": error_pct(codes, inputs, LEAD_IN, MEASURED),
         "swing1_v": float(np.max(np.abs(record["v1"][window]))),
         "swing2_v": float(np.max(np.abs(record["v2"][window]))),
+        "dac_slips": dac_slips(record, threshold, time[released[0]]),
         "cycles": len(edges),
     }
 

@@ -1,4 +1,4 @@
 * Shimra whole modulator, fast mode, -6 dBFS sine
-.param lowpower=0 clock_period=25n reset_delay=0
+.param lowpower=0 clock_period=25n reset_delay=0 amplitude=0.4 dither=0
 .include bench/modulator.inc
 .end

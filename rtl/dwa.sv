@@ -12,6 +12,8 @@ module dwa (
 );
 
   logic [3:0]  count;
+  logic [3:0]  level;
+  logic        started;
   logic [2:0]  pointer;
   logic [2:0]  start;
   logic [15:0] random;
@@ -24,10 +26,14 @@ module dwa (
     for (int unit = 0; unit < 8; unit++) count = count + {3'd0, thermometer[unit]};
   end
 
+  // Hold four units (no differential charge) from reset until the first clk edge: reset holds
+  // phase 2, and the comparators' latches are stale until the first strobe.
+  assign level = started ? count : 4'd4;
+
   // UNIT SELECTION
   // count units from the pointer; the upper byte of the shifted span wraps onto unit 0
   assign start  = dwa_en ? pointer : 3'd0;
-  assign span   = {8'd0, 8'hff >> (4'd8 - count)} << start;
+  assign span   = {8'd0, 8'hff >> (4'd8 - level)} << start;
   assign select = span[7:0] | span[15:8];
 
   // DITHER SEQUENCE
@@ -37,12 +43,14 @@ module dwa (
   // REGISTERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      started <= 1'b0;
       pointer <= 3'd0;
-      code    <= 4'd0;
+      code    <= 4'd4;
       random  <= 16'hace1;
     end else begin
-      pointer <= dwa_en ? pointer + count[2:0] : 3'd0;
-      code    <= count;
+      started <= 1'b1;
+      pointer <= dwa_en ? pointer + level[2:0] : 3'd0;
+      code    <= level;
       random  <= {random[14:0], feedback};
     end
   end

@@ -20,7 +20,7 @@ module dwa_tb;
   int pointer = 0;
   int uses[8];
   int seed = 20261219;
-  int last_count = 0;
+  int last_count = 4;
   int dither_changes = 0;
   logic [1:0] last_dither = 2'b00;
 
@@ -80,10 +80,27 @@ module dwa_tb;
     last_count = count;
   endtask
 
+  // RESET
+  // four units from unit 0 whatever the thermometer, from reset until the first rising edge
+  task automatic check_reset(logic [7:0] value);
+    thermometer = value;
+    #1;
+    if (select !== 8'h0f || code !== 4'd4) begin
+      failures++;
+      $display("FAIL reset: thermometer %b, select %b, code %0d", value, select, code);
+    end
+  endtask
+
   initial begin
     foreach (uses[unit]) uses[unit] = 0;
-    repeat (2) @(posedge clk);
+    @(posedge clk);
+    check_reset(8'hff);
+    @(posedge clk);
+    check_reset(8'h00);
     #3 rst_n = 1'b1;
+    check_reset(8'h01);
+    @(posedge clk);
+    pointer = 4;
 
     // EVERY CODE, TWICE ROUND
     for (int round = 0; round < 2; round++)

@@ -25,17 +25,24 @@ def ideal_record():
     return codes, inputs
 
 
-def write_waveform(path, codes, source, vdd=1.8, gain=1.0):
-    """clk_out high in the first half of each cycle; the code changes at its rising edge."""
+def write_waveform(path, codes, source, vdd=1.8, gain=1.0, slips=None):
+    """clk_out high in the first half of each cycle; the code changes at its rising edge.
+
+    In the second half p2d is high and the DAC drives the next cycle's code, plus slips[cycle].
+    """
+    slips = slips or {}
     rows = []
     cycles = len(codes) + 4
     for cycle in range(cycles):
         for step in range(8):
             time = (cycle + 1) * PERIOD + step * PERIOD / 8 + 1e-12
             code = int(codes[min(cycle, len(codes) - 1)])
+            driven = int(codes[min(cycle + 1, len(codes) - 1)]) + slips.get(cycle, 0)
             clock = vdd if step < 4 else 0.0
+            p2d = vdd if step in (5, 6) else 0.0
             bits = [vdd * ((code >> bit) & 1) for bit in range(4)]
-            rows.append([time, clock, vdd] + bits + [gain * source(time), 0.1, -0.2])
+            gates = [0.0 if (p2d and unit < driven) else vdd for unit in range(8)]
+            rows.append([time, clock, vdd] + bits + [gain * source(time), 0.1, -0.2, p2d] + gates)
     header = " ".join(modulator_post.COLUMNS)
     np.savetxt(path, np.array(rows), header=header, comments="")
 
@@ -96,6 +103,15 @@ def test_waveform_aligned(tmp_path):
     assert result["err_pct"] < 0.3
     assert result["swing1_v"] == pytest.approx(0.1)
     assert result["swing2_v"] == pytest.approx(0.2)
+    assert result["dac_slips"] == 0
+
+
+@pytest.mark.parametrize("slips", [{100: 1}, {100: -1, 250: 1}, {5: -2, 300: 1, 301: -1}])
+def test_waveform_dac_slips(tmp_path, slips):
+    path = tmp_path / "modulator.txt"
+    write_waveform(path, waveform_codes(), sine_source(), slips=slips)
+    result = modulator_post.figures(modulator_post.read_record(path), 1.8)
+    assert result["dac_slips"] == len(slips)
 
 
 def test_waveform_code_one_cycle_late(tmp_path):
