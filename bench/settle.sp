@@ -94,7 +94,13 @@ while index > 0
 end
 let settle_ns = (time[index] - phase2_start) * 1e9
 let step_v = final
+* kick: how far v1 first moves against the step, as the DAC charge reaches the summing node
+meas tran v1_start find v1 at=$&phase2_start
+let kick_end = phase2_start + 5n
+meas tran v1_low min v1 from=$&phase2_start to=$&kick_end
+let kick_mv = 1000 * (v1_start - v1_low)
 echo "settle_ns = $&settle_ns"
 echo "step_v = $&step_v"
+echo "kick_mv = $&kick_mv"
 .endc
 .end
