@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all tables cosim logic modulator plot test pytest clean
+.PHONY: all tables cosim logic layout modulator plot test pytest clean
 
 all: tables cosim logic modulator
 
@@ -26,6 +26,13 @@ logic: $(BUILD)/tb/dwa_tb
 $(BUILD)/tb/dwa_tb: rtl/dwa.sv tb/dwa_tb.sv
 	mkdir -p $(BUILD)/tb
 	iverilog -g2012 -o $@ rtl/dwa.sv tb/dwa_tb.sv
+
+# DAC ARRAY LAYOUT
+# doc/dac_array.png is written here with the GDS
+layout: $(BUILD)/layout/dac_array.gds
+$(BUILD)/layout/dac_array.gds: layout/dac_array.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON) layout/dac_array.py $@ doc/dac_array.png
 
 # WHOLE MODULATOR AT TT
 modulator: cosim

@@ -1,0 +1,291 @@
+"""Draw the DAC array of spice/dac_array.spice in sky130 layers with gdstk.
+
+Usage: python3 layout/dac_array.py OUT.gds [OUT.png]
+"""
+import sys
+
+import gdstk
+
+# LAYERS
+DIFF, TAP, POLY, LICON, NPC = (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
+NSDM, PSDM, LVTN, NWELL = (93, 44), (94, 20), (125, 44), (64, 20)
+LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+
+# All sizes in nm, so that every vertex stays on the 5 nm grid.
+WIDTH = 4000                  # every finger 4 um wide; the refp pfet is three of them
+TILE_X, TILE_Y = 25500, 9750
+GATE_TRACK = [500 + 480 * k for k in range(10)]       # gate lines' met2 tracks
+DIFF_X = 5600
+SD_TRACK = [10200 + 480 * k for k in range(6)]        # source and body met2 tracks
+BOTTOM_X = 13080                                      # bottom plate's met2 riser
+STRIP_END = 13280
+PLATE_X, PLATE_Y, PLATE = 14300, 800, 8150
+TAB_Y = 4875
+TOPN_X = (23650, 24150)       # met3 trunk, capm.11 needs 1.34 um from capm
+TOPP_X = (24600, 25100)       # met4 trunk
+STACK_Y = 1000
+TRACK_BOTTOM = -6000
+BUS_NETS = ["gatep", "gaten", "inp", "inn", "refp", "refn", "vdd", "vss"]
+SD_NETS = ["inp", "inn", "refp", "refn", "vdd", "vss"]
+
+# COMMON CENTROID
+# P at the corners and the centre, N on the edges: both linear and quadratic gradients cancel.
+# Each p unit sits beside the n unit of the same index. Rows counted from the bottom.
+PLACE = [["p0", "n0", "n4", "p4"],
+         ["n1", "p1", "p5", "n5"],
+         ["n6", "p6", "p2", "n2"],
+         ["p7", "n7", "n3", "p3"]]
+
+
+class Layout:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)
+        for v in (x0, y0, x1, y1):
+            assert v % 5 == 0, v
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, xc, yc, size):
+        self.rect(layer, xc - size // 2, yc - size // 2, xc + size // 2, yc + size // 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=5))
+
+    def via1(self, x, y):
+        """via1 on a met1 line; the met1 pad is 0.29 tall for via.4a"""
+        self.rect(VIA1, x - 75, y - 75, x + 75, y + 75)
+        self.rect(MET1, x - 160, y - 145, x + 160, y + 145)
+
+    def via2(self, x, y):
+        self.rect(VIA2, x - 100, y - 100, x + 100, y + 100)
+        self.rect(MET2, x - 185, y - 185, x + 185, y + 185)
+
+    def contact_row(self, x0, ylow, cut, wide):
+        """licon row in a diffusion, li1 strip, mcon row, met1 strip to the tracks"""
+        n = (wide - 120 - 170) // 340 + 1
+        start = x0 + (wide - (n - 1) * 340 - 170) // 2
+        for k in range(n):
+            self.rect(LICON, start + 340 * k, ylow, start + 340 * k + 170, ylow + 170)
+        li0, li1 = start - 80, start + (n - 1) * 340 + 170 + 80
+        self.rect(LI, li0, ylow, li1, ylow + 170)
+        m = (li1 - li0 - 170) // 360 + 1
+        mstart = li0 + (li1 - li0 - (m - 1) * 360 - 170) // 2
+        for k in range(m):
+            self.rect(MCON, mstart + 360 * k, ylow, mstart + 360 * k + 170, ylow + 170)
+        self.rect(MET1, mstart - 60, ylow - 30, cut, ylow + 200)
+        return ylow + 85
+
+    def mos(self, ox, yb, channel, length, fingers, nets, gate, tracks, gate_x):
+        """Fingers stacked upwards, gates joined by a poly spine on the left.
+
+        nets: one per source/drain strip, bottom first; tracks: net to x of its met2 track.
+        Returns the top of the diffusion."""
+        x0 = ox + DIFF_X
+        height = 2 * 290 + fingers * length + (fingers - 1) * 280
+        self.rect(DIFF, x0, yb, x0 + WIDTH, yb + height)
+        implant = NSDM if channel == "n" else PSDM
+        self.rect(implant, x0 - 125, yb - 125, x0 + WIDTH + 125, yb + height + 125)
+        # strips and gates
+        y = yb + 65
+        gates = []
+        for k in range(fingers + 1):
+            yc = self.contact_row(x0, y, ox + STRIP_END, WIDTH)
+            if nets[k] in tracks:
+                self.via1(tracks[nets[k]], yc)
+            if k < fingers:
+                yg = y + 170 + 55
+                self.rect(POLY, x0 - 250, yg, x0 + WIDTH + 130, yg + length)
+                gates.append((yg, yg + length))
+                y = yg + length + 55
+        # spine and pad
+        mid = gates[len(gates) // 2]
+        yc = (mid[0] + mid[1]) // 2
+        self.rect(POLY, x0 - 580, min(gates[0][0], yc - 165), x0 - 250, max(gates[-1][1], yc + 165))
+        self.rect(NPC, x0 - 600, min(gates[0][0], yc - 165) - 20, x0 - 230,
+                  max(gates[-1][1], yc + 165) + 20)
+        self.rect(LICON, x0 - 500, yc - 85, x0 - 330, yc + 85)
+        self.rect(LI, x0 - 580, yc - 95, x0 - 250, yc + 95)
+        self.rect(MCON, x0 - 500, yc - 85, x0 - 330, yc + 85)
+        self.rect(MET1, ox + GATE_TRACK[0] - 200, yc - 115, x0 - 270, yc + 115)
+        self.via1(gate_x, yc)
+        return yb + height
+
+    def tap(self, ox, yb, kind, track_x):
+        x0 = ox + DIFF_X
+        self.rect(TAP, x0, yb, x0 + WIDTH, yb + 410)
+        self.rect(PSDM if kind == "p" else NSDM, x0 - 125, yb - 125, x0 + WIDTH + 125, yb + 535)
+        yc = self.contact_row(x0, yb + 120, ox + STRIP_END, WIDTH)
+        self.via1(track_x, yc)
+        return yb + 410
+
+    def mim(self, ox, oy, top_end, top_via):
+        """MIM unit; the met4 lead leaves its top plate to the right"""
+        px, py = ox + PLATE_X, oy + PLATE_Y
+        self.rect(MET3, px, py, px + PLATE, py + PLATE)
+        cx, cy = px + 200, py + 200
+        self.rect(CAPM, cx, cy, cx + 7750, cy + 7750)
+        for i in range(19):
+            for j in range(19):
+                x, y = cx + 175 + 400 * i, cy + 175 + 400 * j
+                self.rect(VIA3, x, y, x + 200, y + 200)
+        self.rect(MET4, cx + 100, cy + 100, cx + 7650, cy + 7650)
+        ly = oy + TAB_Y
+        self.rect(MET4, cx + 7600, ly - 500, ox + top_end, ly + 500)
+        if top_via is not None:
+            self.square(VIA3, ox + top_via, ly, 200)
+        # bottom plate tab to its met2 riser
+        self.rect(MET3, ox + BOTTOM_X - 185, ly - 250, px + 100, ly + 250)
+        self.via2(ox + BOTTOM_X, ly)
+
+
+def tile_nets(name):
+    """gate nets of a unit: (refp switch, refn switch, input switch, input source)"""
+    side, index = name[0], name[1]
+    if side == "p":
+        return f"hin{index}", f"lo{index}", "gatep", "inp"
+    return f"lon{index}", f"hi{index}", "gaten", "inn"
+
+
+def draw(path, picture=None):
+    lay = Layout("dac_array")
+    top_rows = 6 * TILE_Y
+    # TRACKS
+    for col in range(6):
+        ox = col * TILE_X
+        real = 1 <= col <= 4
+        if real:
+            units = [PLACE[row][col - 1] for row in range(4)]
+            controls = []
+            for unit in units:
+                controls += list(tile_nets(unit)[:2])
+            gate_nets = ["gatep", "gaten"] + controls
+            sd_nets = SD_NETS
+        else:
+            gate_nets = ["vss"] * 10
+            sd_nets = ["vss"] * 6
+        for x, net in list(zip(GATE_TRACK, gate_nets)) + list(zip(SD_TRACK, sd_nets)):
+            lay.rect(MET2, ox + x - 130, TRACK_BOTTOM, ox + x + 130, top_rows)
+            if net in BUS_NETS:
+                yb = -1000 - 600 * BUS_NETS.index(net)
+                lay.via1(ox + x, yb)
+            else:
+                lay.label((69, 20), net, ox + x, TRACK_BOTTOM + 200)
+        # top-plate trunks
+        if real:
+            lay.rect(MET3, ox + TOPN_X[0], 0, ox + TOPN_X[1], 59700)
+            lay.rect(MET4, ox + TOPP_X[0], 0, ox + TOPP_X[1], 60700)
+    # BUSES
+    for k, net in enumerate(BUS_NETS):
+        y = -1000 - 600 * k
+        lay.rect(MET1, -500, y - 150, 6 * TILE_X, y + 150)
+        lay.label((68, 20), net, -400, y)
+
+    # UNITS AND DUMMIES
+    for row in range(6):
+        for col in range(6):
+            ox, oy = col * TILE_X, row * TILE_Y
+            if 1 <= row <= 4 and 1 <= col <= 4:
+                name = PLACE[row - 1][col - 1]
+                refp_gate, refn_gate, input_gate, source = tile_nets(name)
+                tracks = dict(zip(SD_NETS, [ox + x for x in SD_TRACK]))
+                tracks["bottom"] = ox + BOTTOM_X
+                gx = {net: ox + x for x, net in zip(GATE_TRACK, ["gatep", "gaten"])}
+                units = [PLACE[r][col - 1] for r in range(4)]
+                k = units.index(name)
+                gx[refp_gate] = ox + GATE_TRACK[2 + 2 * k]
+                gx[refn_gate] = ox + GATE_TRACK[3 + 2 * k]
+                y = oy + STACK_Y
+                y = lay.tap(ox, y, "p", tracks["vss"]) + 300
+                y = lay.mos(ox, y, "n", 150, 1, ["refn", "bottom"], refn_gate, tracks,
+                            gx[refn_gate]) + 1000
+                lvt_low = y - 180
+                y = lay.mos(ox, y, "n", 150, 1, [source, "bottom"], input_gate, tracks,
+                            gx[input_gate]) + 520
+                pfet_low = y
+                y = lay.mos(ox, y, "p", 350, 3, ["refp", "bottom", "refp", "bottom"], refp_gate,
+                            tracks, gx[refp_gate])
+                lay.rect(LVTN, ox + DIFF_X - 760, lvt_low, ox + DIFF_X + WIDTH + 310, y + 180)
+                y = lay.tap(ox, y + 300, "n", tracks["vdd"])
+                lay.rect(NWELL, ox + DIFF_X - 800, pfet_low - 180, ox + DIFF_X + WIDTH + 180, y + 180)
+                # bottom plate riser over the four drain strips
+                lay.rect(MET2, ox + BOTTOM_X - 185, oy + STACK_Y + 1100, ox + BOTTOM_X + 185,
+                         oy + STACK_Y + 5950)
+                top_end, top_via = (TOPP_X[1], None) if name[0] == "p" else (TOPN_X[1] + 50, 23900)
+                lay.mim(ox, oy, top_end, top_via)
+            else:
+                # DUMMY: plates shorted by a via3 on a met3 ear, tied to vss
+                lay.mim(ox, oy, 23200, 22900)
+                lay.rect(MET3, ox + PLATE_X + PLATE, oy + TAB_Y - 500, ox + 23200, oy + TAB_Y + 500)
+                lay.via1(ox + BOTTOM_X, oy + TAB_Y)
+                lay.rect(MET1, ox + SD_TRACK[5] - 160, oy + TAB_Y - 145, ox + BOTTOM_X + 160,
+                         oy + TAB_Y + 145)
+                lay.via1(ox + SD_TRACK[5], oy + TAB_Y)
+
+    # TOP-PLATE BUSES
+    lay.rect(MET3, TILE_X + SD_TRACK[4] - 250, 59200, 4 * TILE_X + TOPN_X[1], 59700)
+    lay.rect(MET4, TILE_X + SD_TRACK[3] - 250, 60200, 4 * TILE_X + TOPP_X[1], 60700)
+
+    # TOP-PLATE SWITCHES
+    # above column 1, drawn like a unit's stack: gates on p1 and p2, drains on the trunks
+    ox = TILE_X
+    gate_top = dict(zip(["p1", "p2"], [ox + x for x in GATE_TRACK[:2]]))
+    top_nets = ["vcmi", "sump", "sumn", "topp", "topn", "vss"]
+    tracks = dict(zip(top_nets, [ox + x for x in SD_TRACK]))
+    y = 61500
+    y = lay.tap(ox, y, "p", tracks["vss"]) + 300
+    lvt_low = y - 180
+    y = lay.mos(ox, y, "n", 150, 1, ["vcmi", "topp"], "p1", tracks, gate_top["p1"]) + 400
+    y = lay.mos(ox, y, "n", 150, 1, ["vcmi", "topn"], "p1", tracks, gate_top["p1"]) + 400
+    y = lay.mos(ox, y, "n", 150, 3, ["sump", "topp", "sump", "topp"], "p2", tracks,
+                gate_top["p2"]) + 400
+    y = lay.mos(ox, y, "n", 150, 3, ["sumn", "topn", "sumn", "topn"], "p2", tracks, gate_top["p2"])
+    lay.rect(LVTN, ox + DIFF_X - 760, lvt_low, ox + DIFF_X + WIDTH + 310, y + 180)
+    # one nsdm over the four: nsdm.1 wants 0.38 um between pieces
+    lay.rect(NSDM, ox + DIFF_X - 125, lvt_low + 55, ox + DIFF_X + WIDTH + 125, y + 125)
+    stack_top = y + 500
+    for net, x in list(gate_top.items()) + list(tracks.items()):
+        low = {"topp": 60200, "topn": 59200, "vss": top_rows - 500}.get(net, 61000)
+        lay.rect(MET2, x - 130, low, x + 130, stack_top)
+        if net in ("p1", "p2", "vcmi", "sump", "sumn"):
+            lay.label((69, 20), net, x, stack_top - 200)
+    lay.via2(tracks["topn"], 59450)
+    lay.via2(tracks["topp"], 60450)
+    lay.rect(MET3, tracks["topp"] - 250, 60200, tracks["topp"] + 250, 60700)
+    lay.square(VIA3, tracks["topp"], 60450, 200)
+
+    library = gdstk.Library("dac_array", unit=1e-6, precision=1e-9)
+    library.add(lay.cell)
+    library.write_gds(path)
+    if picture:
+        plot(lay.cell, picture)
+
+
+def plot(cell, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    colours = {DIFF: "#2e8b57", TAP: "#556b2f", POLY: "#d62728", NWELL: "#c8c8ff",
+               MET1: "#1f77b4", MET2: "#e377c2", MET3: "#17becf", MET4: "#ff7f0e", CAPM: "#8c564b"}
+    order = [NWELL, DIFF, TAP, POLY, MET1, MET2, MET3, CAPM, MET4]
+    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=110)
+    for layer in order:
+        shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
+        axes.add_collection(PolyCollection(shapes, facecolors=colours[layer], edgecolors="none",
+                                           alpha=0.45))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title("dac_array: 16 MIM units, dummy ring, switches left of each unit")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else None)
