@@ -4,7 +4,7 @@ BUILD := build
 
 .PHONY: all tables cosim logic layout modulator plot test pytest clean
 
-all: tables cosim logic modulator
+all: tables cosim logic layout modulator
 
 # GM/ID TABLES
 tables: $(BUILD)/tables.stamp
@@ -35,7 +35,7 @@ $(BUILD)/layout/dac_array.gds: layout/dac_array.py
 	$(PYTHON) layout/dac_array.py $@ doc/dac_array.png
 
 # WHOLE MODULATOR AT TT
-modulator: cosim
+modulator: cosim layout
 	$(SIGNOFF) sim signoff/shimra.toml modulator --corner tt
 
 # PLOT OF THE TT RUN
@@ -47,7 +47,7 @@ plot:
 # WHAT CI RUNS
 # Whole runs take about an hour each, so signoff runs one a core.
 JOBS ?= $(shell nproc)
-test: tables cosim logic pytest
+test: tables cosim logic layout pytest
 	$(SIGNOFF) run signoff/shimra.toml -j $(JOBS)
 
 pytest:

@@ -25,6 +25,8 @@ TAB_Y = 4875
 TOPN_X = (23650, 24150)       # met3 trunk, capm.11 needs 1.34 um from capm
 TOPP_X = (24600, 25100)       # met4 trunk
 STACK_Y = 1000
+VIA3_INSET = 2000
+LEAD = 250
 TRACK_BOTTOM = -6000
 BUS_NETS = ["gatep", "gaten", "inp", "inn", "refp", "refn", "vdd", "vss"]
 SD_NETS = ["inp", "inn", "refp", "refn", "vdd", "vss"]
@@ -128,13 +130,17 @@ class Layout:
         self.rect(MET3, px, py, px + PLATE, py + PLATE)
         cx, cy = px + 200, py + 200
         self.rect(CAPM, cx, cy, cx + 7750, cy + 7750)
-        for i in range(19):
-            for j in range(19):
-                x, y = cx + 175 + 400 * i, cy + 175 + 400 * j
+        # Keep met4 well inside capm: its fringe onto the bottom plate's met3 rim adds to the unit.
+        count = (7750 - 2 * VIA3_INSET - 200) // 400 + 1
+        first = (7750 - (count - 1) * 400 - 200) // 2
+        for i in range(count):
+            for j in range(count):
+                x, y = cx + first + 400 * i, cy + first + 400 * j
                 self.rect(VIA3, x, y, x + 200, y + 200)
-        self.rect(MET4, cx + 100, cy + 100, cx + 7650, cy + 7650)
+        self.rect(MET4, cx + first - 65, cy + first - 65, cx + 7750 - first + 65,
+                  cy + 7750 - first + 65)
         ly = oy + TAB_Y
-        self.rect(MET4, cx + 7600, ly - 500, ox + top_end, ly + 500)
+        self.rect(MET4, cx + 7750 - first - 200, ly - LEAD, ox + top_end, ly + LEAD)
         if top_via is not None:
             self.square(VIA3, ox + top_via, ly, 200)
         # bottom plate tab to its met2 riser

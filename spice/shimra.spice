@@ -86,12 +86,14 @@ cwire_p2b p2b vss 100f
 cwire_p2d p2d vss 100f
 cwire_p2db p2db vss 100f
 cwire_strobe strobe vss 60f
-* bootstrap: gate lines to nine switches
-cwire_gatep gatep vss 30f
-cwire_gaten gaten vss 30f
-* dac_array and int_caps: summing nodes and references
-cwire_s1p s1p vss 15f
-cwire_s1n s1n vss 15f
+* bootstrap: gate lines to the array's edge and the summer's switch
+* The lines inside dac_array are in its extracted netlist; this is what was 30f less that part.
+cwire_gatep gatep vss 10f
+cwire_gaten gaten vss 10f
+* int_caps: summing nodes from the array's edge to int_caps and ota, and the second integrator's
+* s1p and s1n were 15f with the array's part, which is now in its extracted netlist.
+cwire_s1p s1p vss 10f
+cwire_s1n s1n vss 10f
 cwire_s2p s2p vss 10f
 cwire_s2n s2n vss 10f
 * ota: outputs to int_caps and summer
