@@ -1,7 +1,4 @@
-"""Draw the DAC array of spice/dac_array.spice in sky130 layers with gdstk.
-
-Usage: python3 layout/dac_array.py OUT.gds [OUT.png]
-"""
+# usage: python3 layout/dac_array.py OUT.gds [OUT.png]
 import sys
 
 import gdstk
@@ -14,21 +11,31 @@ VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 
 # All sizes in nm, so that every vertex stays on the 5 nm grid.
 WIDTH = 4000                  # every finger 4 um wide; the refp pfet is three of them
-TILE_X, TILE_Y = 25500, 9750
-GATE_TRACK = [500 + 480 * k for k in range(10)]       # gate lines' met2 tracks
-DIFF_X = 5600
-SD_TRACK = [10200 + 480 * k for k in range(6)]        # source and body met2 tracks
-BOTTOM_X = 13080                                      # bottom plate's met2 riser
-STRIP_END = 13280
-PLATE_X, PLATE_Y, PLATE = 14300, 800, 8150
+TILE_Y = 9750
+# gatep and gaten a double pitch from their neighbours: the bootstrap drives them
+GATE_TRACK = [500, 1460] + [2420 + 480 * k for k in range(8)]
+DIFF_X = GATE_TRACK[-1] + 780
+SD_TRACK = [DIFF_X + WIDTH + 600 + 720 * k for k in range(6)]    # sources and bodies
+BOTTOM_X = SD_TRACK[-1] + 480                                    # bottom plate's riser
+STRIP_END = BOTTOM_X + 200
+PLATE_X, PLATE_Y, PLATE = STRIP_END + 1020, 800, 8150
+CAPM_END = PLATE_X + 200 + 7750
+TOPN_X = (CAPM_END + 1400, CAPM_END + 1900)     # met3 trunk, capm.11 needs 1.34 um from capm
+TOPP_X = (CAPM_END + 2350, CAPM_END + 2850)     # met4 trunk
+TILE_X = TOPP_X[1] + 400
+EAR_END = PLATE_X + PLATE + 750                 # dummy's met3 ear
 TAB_Y = 4875
-TOPN_X = (23650, 24150)       # met3 trunk, capm.11 needs 1.34 um from capm
-TOPP_X = (24600, 25100)       # met4 trunk
 STACK_Y = 1000
 VIA3_INSET = 2000
 LEAD = 250
-TRACK_BOTTOM = -6000
-BUS_NETS = ["gatep", "gaten", "inp", "inn", "refp", "refn", "vdd", "vss"]
+BUS_PITCH = 1000
+ROWS_TOP = 6 * TILE_Y
+TOPN_BUS = (ROWS_TOP + 700, ROWS_TOP + 1200)    # met3, 1.34 um clear of the dummies' capm
+TOPP_BUS = (ROWS_TOP + 1700, ROWS_TOP + 2200)   # met4
+SWITCH_Y = ROWS_TOP + 3000
+# the boosted gate lines between static ones, the inputs alike
+BUS_NETS = ["vss", "gatep", "gaten", "vdd", "inp", "inn", "refp", "refn"]
+TRACK_BOTTOM = -1000 - BUS_PITCH * len(BUS_NETS)
 SD_NETS = ["inp", "inn", "refp", "refn", "vdd", "vss"]
 
 # COMMON CENTROID
@@ -55,6 +62,7 @@ class Layout:
         self.rect(layer, xc - size // 2, yc - size // 2, xc + size // 2, yc + size // 2)
 
     def label(self, layer, text, x, y):
+        """on the metal's own layer, texttype 5; LVS ignores 0/0 labels"""
         self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=5))
 
     def via1(self, x, y):
@@ -81,7 +89,7 @@ class Layout:
         self.rect(MET1, mstart - 60, ylow - 30, cut, ylow + 200)
         return ylow + 85
 
-    def mos(self, ox, yb, channel, length, fingers, nets, gate, tracks, gate_x):
+    def mos(self, ox, yb, channel, length, fingers, nets, tracks, gate_x):
         """Fingers stacked upwards, gates joined by a poly spine on the left.
 
         nets: one per source/drain strip, bottom first; tracks: net to x of its met2 track.
@@ -158,7 +166,6 @@ def tile_nets(name):
 
 def draw(path, picture=None):
     lay = Layout("dac_array")
-    top_rows = 6 * TILE_Y
     # TRACKS
     for col in range(6):
         ox = col * TILE_X
@@ -174,21 +181,23 @@ def draw(path, picture=None):
             gate_nets = ["vss"] * 10
             sd_nets = ["vss"] * 6
         for x, net in list(zip(GATE_TRACK, gate_nets)) + list(zip(SD_TRACK, sd_nets)):
-            lay.rect(MET2, ox + x - 130, TRACK_BOTTOM, ox + x + 130, top_rows)
+            # a real column's gate tracks end above its last unit, far from any plate
+            top = 5 * TILE_Y if (real and x in GATE_TRACK) else ROWS_TOP
+            lay.rect(MET2, ox + x - 130, TRACK_BOTTOM, ox + x + 130, top)
             if net in BUS_NETS:
-                yb = -1000 - 600 * BUS_NETS.index(net)
+                yb = -1000 - BUS_PITCH * BUS_NETS.index(net)
                 lay.via1(ox + x, yb)
             else:
-                lay.label((69, 20), net, ox + x, TRACK_BOTTOM + 200)
+                lay.label(MET2, net, ox + x, TRACK_BOTTOM + 200)
         # top-plate trunks
         if real:
-            lay.rect(MET3, ox + TOPN_X[0], 0, ox + TOPN_X[1], 59700)
-            lay.rect(MET4, ox + TOPP_X[0], 0, ox + TOPP_X[1], 60700)
+            lay.rect(MET3, ox + TOPN_X[0], 0, ox + TOPN_X[1], TOPN_BUS[1])
+            lay.rect(MET4, ox + TOPP_X[0], 0, ox + TOPP_X[1], TOPP_BUS[1])
     # BUSES
     for k, net in enumerate(BUS_NETS):
-        y = -1000 - 600 * k
+        y = -1000 - BUS_PITCH * k
         lay.rect(MET1, -500, y - 150, 6 * TILE_X, y + 150)
-        lay.label((68, 20), net, -400, y)
+        lay.label(MET1, net, -400, y)
 
     # UNITS AND DUMMIES
     for row in range(6):
@@ -206,34 +215,37 @@ def draw(path, picture=None):
                 gx[refn_gate] = ox + GATE_TRACK[3 + 2 * k]
                 y = oy + STACK_Y
                 y = lay.tap(ox, y, "p", tracks["vss"]) + 300
-                y = lay.mos(ox, y, "n", 150, 1, ["refn", "bottom"], refn_gate, tracks,
-                            gx[refn_gate]) + 1000
+                y = lay.mos(ox, y, "n", 150, 1, ["refn", "bottom"], tracks, gx[refn_gate]) + 1000
                 lvt_low = y - 180
-                y = lay.mos(ox, y, "n", 150, 1, [source, "bottom"], input_gate, tracks,
-                            gx[input_gate]) + 520
+                y = lay.mos(ox, y, "n", 150, 1, [source, "bottom"], tracks, gx[input_gate]) + 520
                 pfet_low = y
-                y = lay.mos(ox, y, "p", 350, 3, ["refp", "bottom", "refp", "bottom"], refp_gate,
-                            tracks, gx[refp_gate])
+                y = lay.mos(ox, y, "p", 350, 3, ["refp", "bottom", "refp", "bottom"], tracks,
+                            gx[refp_gate])
                 lay.rect(LVTN, ox + DIFF_X - 760, lvt_low, ox + DIFF_X + WIDTH + 310, y + 180)
                 y = lay.tap(ox, y + 300, "n", tracks["vdd"])
-                lay.rect(NWELL, ox + DIFF_X - 800, pfet_low - 180, ox + DIFF_X + WIDTH + 180, y + 180)
+                lay.rect(NWELL, ox + DIFF_X - 800, pfet_low - 180, ox + DIFF_X + WIDTH + 180,
+                         y + 180)
                 # bottom plate riser over the four drain strips
                 lay.rect(MET2, ox + BOTTOM_X - 185, oy + STACK_Y + 1100, ox + BOTTOM_X + 185,
                          oy + STACK_Y + 5950)
-                top_end, top_via = (TOPP_X[1], None) if name[0] == "p" else (TOPN_X[1] + 50, 23900)
+                if name[0] == "p":
+                    top_end, top_via = TOPP_X[1], None
+                else:
+                    top_end, top_via = TOPN_X[1] + 50, (TOPN_X[0] + TOPN_X[1]) // 2
                 lay.mim(ox, oy, top_end, top_via)
             else:
                 # DUMMY: plates shorted by a via3 on a met3 ear, tied to vss
-                lay.mim(ox, oy, 23200, 22900)
-                lay.rect(MET3, ox + PLATE_X + PLATE, oy + TAB_Y - 500, ox + 23200, oy + TAB_Y + 500)
+                lay.mim(ox, oy, EAR_END, EAR_END - 300)
+                lay.rect(MET3, ox + PLATE_X + PLATE, oy + TAB_Y - 500, ox + EAR_END,
+                         oy + TAB_Y + 500)
                 lay.via1(ox + BOTTOM_X, oy + TAB_Y)
                 lay.rect(MET1, ox + SD_TRACK[5] - 160, oy + TAB_Y - 145, ox + BOTTOM_X + 160,
                          oy + TAB_Y + 145)
                 lay.via1(ox + SD_TRACK[5], oy + TAB_Y)
 
     # TOP-PLATE BUSES
-    lay.rect(MET3, TILE_X + SD_TRACK[4] - 250, 59200, 4 * TILE_X + TOPN_X[1], 59700)
-    lay.rect(MET4, TILE_X + SD_TRACK[3] - 250, 60200, 4 * TILE_X + TOPP_X[1], 60700)
+    lay.rect(MET3, TILE_X + SD_TRACK[4] - 250, TOPN_BUS[0], 4 * TILE_X + TOPN_X[1], TOPN_BUS[1])
+    lay.rect(MET4, TILE_X + SD_TRACK[3] - 250, TOPP_BUS[0], 4 * TILE_X + TOPP_X[1], TOPP_BUS[1])
 
     # TOP-PLATE SWITCHES
     # above column 1, drawn like a unit's stack: gates on p1 and p2, drains on the trunks
@@ -241,27 +253,27 @@ def draw(path, picture=None):
     gate_top = dict(zip(["p1", "p2"], [ox + x for x in GATE_TRACK[:2]]))
     top_nets = ["vcmi", "sump", "sumn", "topp", "topn", "vss"]
     tracks = dict(zip(top_nets, [ox + x for x in SD_TRACK]))
-    y = 61500
+    y = SWITCH_Y
     y = lay.tap(ox, y, "p", tracks["vss"]) + 300
     lvt_low = y - 180
-    y = lay.mos(ox, y, "n", 150, 1, ["vcmi", "topp"], "p1", tracks, gate_top["p1"]) + 400
-    y = lay.mos(ox, y, "n", 150, 1, ["vcmi", "topn"], "p1", tracks, gate_top["p1"]) + 400
-    y = lay.mos(ox, y, "n", 150, 3, ["sump", "topp", "sump", "topp"], "p2", tracks,
-                gate_top["p2"]) + 400
-    y = lay.mos(ox, y, "n", 150, 3, ["sumn", "topn", "sumn", "topn"], "p2", tracks, gate_top["p2"])
+    y = lay.mos(ox, y, "n", 150, 1, ["vcmi", "topp"], tracks, gate_top["p1"]) + 400
+    y = lay.mos(ox, y, "n", 150, 1, ["vcmi", "topn"], tracks, gate_top["p1"]) + 400
+    y = lay.mos(ox, y, "n", 150, 3, ["sump", "topp", "sump", "topp"], tracks, gate_top["p2"]) + 400
+    y = lay.mos(ox, y, "n", 150, 3, ["sumn", "topn", "sumn", "topn"], tracks, gate_top["p2"])
     lay.rect(LVTN, ox + DIFF_X - 760, lvt_low, ox + DIFF_X + WIDTH + 310, y + 180)
     # one nsdm over the four: nsdm.1 wants 0.38 um between pieces
     lay.rect(NSDM, ox + DIFF_X - 125, lvt_low + 55, ox + DIFF_X + WIDTH + 125, y + 125)
     stack_top = y + 500
     for net, x in list(gate_top.items()) + list(tracks.items()):
-        low = {"topp": 60200, "topn": 59200, "vss": top_rows - 500}.get(net, 61000)
+        low = {"topp": TOPP_BUS[0], "topn": TOPN_BUS[0], "vss": ROWS_TOP - 500}
+        low = low.get(net, SWITCH_Y - 500)
         lay.rect(MET2, x - 130, low, x + 130, stack_top)
         if net in ("p1", "p2", "vcmi", "sump", "sumn"):
-            lay.label((69, 20), net, x, stack_top - 200)
-    lay.via2(tracks["topn"], 59450)
-    lay.via2(tracks["topp"], 60450)
-    lay.rect(MET3, tracks["topp"] - 250, 60200, tracks["topp"] + 250, 60700)
-    lay.square(VIA3, tracks["topp"], 60450, 200)
+            lay.label(MET2, net, x, stack_top - 200)
+    lay.via2(tracks["topn"], sum(TOPN_BUS) // 2)
+    lay.via2(tracks["topp"], sum(TOPP_BUS) // 2)
+    lay.rect(MET3, tracks["topp"] - 250, TOPP_BUS[0], tracks["topp"] + 250, TOPP_BUS[1])
+    lay.square(VIA3, tracks["topp"], sum(TOPP_BUS) // 2, 200)
 
     library = gdstk.Library("dac_array", unit=1e-6, precision=1e-9)
     library.add(lay.cell)
