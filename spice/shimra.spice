@@ -87,11 +87,11 @@ cwire_p2d p2d vss 100f
 cwire_p2db p2db vss 100f
 cwire_strobe strobe vss 60f
 * bootstrap: gate lines to the array's edge and the summer's switch
-* The lines inside dac_array are in its extracted netlist; this is what was 30f less that part.
+* split from the 30f to nine switches: the lines inside dac_array are in its extracted netlist
 cwire_gatep gatep vss 10f
 cwire_gaten gaten vss 10f
 * int_caps: summing nodes from the array's edge to int_caps and ota, and the second integrator's
-* s1p and s1n were 15f with the array's part, which is now in its extracted netlist.
+* s1p and s1n split from 15f: the array's part is in its extracted netlist
 cwire_s1p s1p vss 10f
 cwire_s1n s1n vss 10f
 cwire_s2p s2p vss 10f
