@@ -2,9 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all tables cosim logic modulator plot test pytest clean
+.PHONY: all tables cosim logic layout modulator plot test pytest clean
 
-all: tables cosim logic modulator
+all: tables cosim logic layout modulator
 
 # GM/ID TABLES
 tables: $(BUILD)/tables.stamp
@@ -27,8 +27,15 @@ $(BUILD)/tb/dwa_tb: rtl/dwa.sv tb/dwa_tb.sv
 	mkdir -p $(BUILD)/tb
 	iverilog -g2012 -o $@ rtl/dwa.sv tb/dwa_tb.sv
 
+# DAC ARRAY LAYOUT
+# doc/dac_array.png is written here with the GDS
+layout: $(BUILD)/layout/dac_array.gds
+$(BUILD)/layout/dac_array.gds: layout/dac_array.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON) layout/dac_array.py $@ doc/dac_array.png
+
 # WHOLE MODULATOR AT TT
-modulator: cosim
+modulator: cosim layout
 	$(SIGNOFF) sim signoff/shimra.toml modulator --corner tt
 
 # PLOT OF THE TT RUN
@@ -40,7 +47,7 @@ plot:
 # WHAT CI RUNS
 # Whole runs take about an hour each, so signoff runs one a core.
 JOBS ?= $(shell nproc)
-test: tables cosim logic pytest
+test: tables cosim logic layout pytest
 	$(SIGNOFF) run signoff/shimra.toml -j $(JOBS)
 
 pytest:
