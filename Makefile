@@ -2,13 +2,19 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all tables cosim logic layout modulator plot test pytest clean
+.PHONY: all deps tables cosim logic layout modulator plot test pytest clean
 
-all: tables cosim logic layout modulator
+all: deps tables cosim logic layout modulator
+
+# PYTHON PACKAGES
+deps: $(BUILD)/deps.stamp
+$(BUILD)/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(BUILD) && touch $@
 
 # GM/ID TABLES
 tables: $(BUILD)/tables.stamp
-$(BUILD)/tables.stamp: analysis/gmid.py
+$(BUILD)/tables.stamp: analysis/gmid.py | deps
 	$(PYTHON) analysis/gmid.py tables/gmid
 	mkdir -p $(BUILD) && touch $@
 
@@ -45,12 +51,17 @@ plot:
 	$(PYTHON) analysis/plot_modulator.py $(RECORD) doc/modulator_tt.png "modulator, fast mode, -6 dBFS, tt, schematic (whole-tt)"
 
 # WHAT CI RUNS
-# Whole runs take about an hour each, so signoff runs one a core.
+# Every configuration in signoff/, each whole; a whole-circuit run takes about half an hour, so
+# signoff runs one a core.
 JOBS ?= $(shell nproc)
-test: tables cosim logic layout pytest
-	$(SIGNOFF) run signoff/shimra.toml -j $(JOBS)
+CONFIGURATIONS := $(sort $(wildcard signoff/*.toml))
+CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
+test: deps tables cosim logic layout pytest
+	status=0; for configuration in $(CONFIGURATIONS); do \
+	  $(SIGNOFF) run $$configuration -j $(JOBS) || status=1; \
+	done; exit $$status
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q analysis/tests
 
 clean:
