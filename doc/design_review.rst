@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design by readers who had only the specification and the plan.
 They worked cases by hand and with an ideal loop, and ran no circuit. A second reading of the
-plan added two cases on comparator offset (S1 and S2). Each row gives the failing case, its
-severity, what we changed, and the run that now covers it. Rows marked *later* name a test of a
+plan added two cases on comparator offset (S1 and S2), and the review of the first circuit added
+C1 to C5 and R11 to R15 (second table). Each row gives the failing case, its severity, what we
+changed, and the run that now covers it. Rows marked *later* name a test of a
 part that is not built yet; those parts stand in ``signoff/pending``.
 
 .. list-table::
@@ -96,3 +97,94 @@ part that is not built yet; those parts stand in ``signoff/pending``.
        swings by 0.8: 0.24 V and 0.26 V in the same case.
      - Rows ``swing1`` and ``swing2`` at every corner; project row ``swing_offset``: *later*, a
        whole-circuit run with dither on and 3-sigma comparator offsets.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists, benches and results, and three of its faults were
+traced by simulation: a logic-only d_cosim deck, an ideal loop with the measured comparator
+offsets, and short whole-circuit runs under several simulator settings. The plan was revised
+(threshold rotation, the d_cosim workaround, reset and simulation budgets), and one more reader
+with only the specification, the locked rows and the revised plan worked cases through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - d_cosim drops an output change when two thermometer inputs change inside one accepted
+       time step and its delay (4 ns) is longer than the step: the DAC drove five units while
+       the register took 4 (err_pct 3.11% low power, 1.38% with rst_n late).
+     - high
+     - d_cosim at 1 ps; the logic's delay in d_buffer models on its outputs.
+     - Project rows ``dac_slips`` on every whole-circuit bench; bench ``cosim`` (logic alone,
+       1000 cycles, bit changes 0.01 to 0.15 ns apart) with row ``cosim_slips``, and the planted
+       fault ``cosim_delay_in_model``, which puts the delay back in d_cosim (37 slips in 1000
+       cycles); ``function_lowpower`` and ``function_late`` rerun.
+   * - C2
+     - Comparator offset (3.38 mV sigma at a summer gain of 0.143) breaks the 74 dB SFDR row:
+       six of eight ideal-loop samples under it.
+     - high
+     - Random rotation of the comparators over the thresholds through a switch matrix.
+     - R11 and R14 below; *later*: ``sfdr_fast`` in the model with the measured offsets.
+   * - C3
+     - The DWA selection drove the DAC while reset held phase 2, kicking v1 by 0.6 V; four reset
+       clocks left -1 to -11 mV, set by the solver.
+     - medium
+     - The logic drives four units (no differential charge) from reset until the first clk
+       edge, and registers code 4 there. Wider summing-node and OTA1 output reset switches
+       clear the kick that the simulator's start-up still gives within four fast clocks.
+     - Project rows ``v1_release`` and ``v2_release`` (bench ``reset_release``, both modes,
+       every corner, at most 0.1 mV); dwa_tb checks the reset selection; ``function_late`` and
+       goal ``reset_shift_pct``.
+   * - C4
+     - Whole-circuit runs took 50 minutes of CPU, and one ran past its 90-minute time-out on a
+       slower machine.
+     - high
+     - ``.options klu`` and ``set xtrtol=7`` for every run; noise decks keep the default solver.
+     - CPU time of each whole-circuit run and the CI wall time in the README.
+   * - C5
+     - swing1 is set by the kick at the start of phase 2 (0.33 to 0.364 V), not by the loop's
+       gains: the DAC charge reached the summing node before OTA1 responded.
+     - medium
+     - Slower turn-on edges of the DAC drivers (weak L 1 devices), so OTA1 follows the
+       transfer.
+     - Locked rows ``swing1`` and ``swing2`` at every corner; ``settle`` prints ``kick_mv``,
+       the move of v1 against a 0.8 V step (344 mV before, 138 mV after, tt).
+   * - R11
+     - A rotation step of one puts a fixed error on threshold 0, and a rotation clocked at the
+       start of phase 1 leaves 12 ns before the strobe.
+     - high
+     - Random rotation; the matrix moves only while the strobe is high.
+     - Project row ``quantizer_thresholds``: every threshold in every rotation state, rotation
+       at speed, every corner.
+   * - R12
+     - A capture register for C1 would remove every path from decision to DAC drive.
+     - high
+     - No capture register; the logic stays combinational and C1 is fixed in the simulation.
+     - *Later*: locked rows ``decision_to_dac`` and ``slack_slow`` from the flow.
+   * - R13
+     - Dither and comparator offset leave no swing margin (v2 up to 0.313 V, behavioral).
+     - medium
+     - The swings are measured with dither on and mismatch; coefficients or dither amplitude
+       take the headroom if they pass 0.3 V.
+     - Project rows ``function_dither``, ``swing1_dither``, ``swing2_dither`` and
+       ``dac_slips_dither`` (bench ``modulator_dither``, ss_hot, two fixed-seed samples);
+       *later*: the model's swings over every sample.
+   * - R14
+     - No transistor figure shows that the rotation works: a matrix wired to fixed taps would
+       pass every row.
+     - medium
+     - The quantizer bench measures each threshold in every rotation state on a mismatch
+       sample; its error must follow comparator (j - r) mod 8.
+     - Project row on ``rotation_error_mv``; planted fault ``rotation_fixed_taps``.
+   * - R15
+     - R3's covering test expected 0.8 V, which c1 = 0.8 does not give.
+     - medium
+     - The test expects c1 x 0.8 = 0.64 V.
+     - Project row ``settle_step`` (0.62 to 0.66 V).

@@ -79,17 +79,28 @@ Whole circuit
 - **err_pct 2.77% in the first whole run (tt, an earlier comparator).** In about eight cycles
   the DAC took one level more or less than the registered code. With the present comparator the
   fast run reads 0.166%.
-- **err_pct 3.11% in low power and 1.38% with rst_n one clock later (tt; not fixed).** In 3
-  cycles of each run the v1 step shows a DAC level one away from the code registered for that
-  cycle, always where the code jumps by two or three levels, or right after such a slip. Cause, from a rerun
-  of ``modulator_late`` to 4.25 us with the logic nets saved: comparators 6, 5 and 4 fell 0.03
-  and 0.11 ns apart and d_cosim, whose outputs carry the 4 ns logic delay, delivered the falls of
-  select7 and select6 but lost the fall of select0 that the first change had scheduled. Phase 2
-  drove five units; the register took 4. The comparators decided in 1 ns and held, and the logic
-  alone passes 400 random cycles with staggered and glitching inputs. Fix to make: give the
-  logic one change per decision, or move the 4 ns out of d_cosim, then rerun the three whole
-  runs. Listed in ``signoff/pending``.
-- **swing1 0.364 V at ss_hot against 0.3 V (modulator, ss_hot; not fixed).** The figure is the
-  peak of the whole v1 waveform, and the peak is a kick 2.7 ns into phase 2, when the DAC charge
-  meets OTA1 before it responds; the settled v1 stays within 0.19 V. Fix to try: a faster first
-  response of OTA1 at ss_hot or a slower top-plate edge. Listed in ``signoff/pending``.
+- **err_pct 3.11% in low power and 1.38% with rst_n one clock later (tt).** In 3 cycles of each
+  run the DAC drove one level more or less than the code registered for that cycle. Comparators
+  6, 5 and 4 fell 0.03 and 0.11 ns apart, and d_cosim, whose outputs carried the 4 ns logic delay,
+  lost the fall of select0. Cause in d_cosim: its output() runs once for each input queued in one
+  accepted time step and clears the changed flag of a bit that the earlier call set, so ngspice
+  never schedules that change when the delay is longer than the step. d_cosim now runs at 1 ps and
+  d_buffer models on its outputs carry the 4 ns. The logic-only bench ``cosim`` gives 0 slips in
+  1000 cycles, against 37 with the delay back in d_cosim, and every whole-circuit bench counts
+  ``dac_slips``: 0 in ``modulator`` and ``modulator_late`` at tt (err_pct 0.209% and 0.190%).
+- **v1 16 mV off zero at reset release (reset_release, tt, fast mode).** Reset holds phase 2, and
+  the logic drove the DAC by its stale thermometer there; the simulator's start also switches
+  four units when the logic's outputs first settle, a 0.6 V kick on v1. The logic now drives four
+  units (no differential charge) from reset until the first clk edge. The kick that remains at
+  start-up decayed too slowly, because OTA1 drives its outputs against the reset switches and
+  the summing-node time constant grows by 1 + gm R: with the summing-node switches at 2 um the
+  residue was 0.0017 mV at tt but 5.6 mV at ss_cold. The OTA1 output reset switches are now four
+  times wider: 0.001 mV at ss_cold.
+- **swing1 0.364 V at ss_hot against 0.3 V (modulator, ss_hot).** The figure is the peak of the
+  whole v1 waveform, and the peak is a kick 2.7 ns into phase 2, when the DAC charge meets OTA1
+  before it responds; the settled v1 stays within 0.19 V. Attempt 1: the DAC drivers turn the
+  reference switches on through weak L 1 devices, so the bottom plates move in about 2 ns and
+  OTA1 follows. ``settle`` now prints the kick against a 0.8 V step: 344 mV before, 138 mV after
+  at tt (122 to 142 mV over the corners), with settling 9.95 ns at tt and 14.1 ns at ss_hot
+  (8.84 and 12.0 ns before). Weaker devices (L 2 and L 4) gave 113 and 11 mV but 13.0 and
+  20.6 ns at tt.
