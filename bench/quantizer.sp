@@ -1,183 +1,330 @@
-quantizer thresholds referred to the summer input
+quantizer thresholds in every rotation state, referred to the summer input
 
-.include spice/summer.spice
-.include spice/ladder.spice
-.include spice/comparator.spice
+.include bench/quantizer.inc
+.csparam supply={vdd}
 
-* INPUT STAIRCASE
-* Cycle k holds x for 5 + 50k to 55 + 50k ns, with 1 ns edges. Two cycles at -0.8 V, then for
-* each threshold j a window of 31 steps of 4 mV from 60 mV below its ideal value (2j - 7) x 0.1 V,
-* then +0.8 V, so every output rises once.
-.param steps=31 step=0.004 start=-0.06
-.func xvalue(k) {k < 2 ? -0.8 : (k >= 2 + 8 * steps ? 0.8 :
-+ (2 * floor((k - 2) / steps) - 7) * 0.1 + start + ((k - 2) - steps * floor((k - 2) / steps)) * step)}
-.func cycle(t) {(t - 5n) / 50n}
-.func ramp(t) {min(1, (cycle(t) - floor(cycle(t))) * 50)}
-bx x 0 v = xvalue(floor(cycle(time)) - 1) + (xvalue(floor(cycle(time))) - xvalue(floor(cycle(time)) - 1)) * ramp(time)
-
-* SUPPLIES AND REFERENCES
-vsupply vdd 0 {vdd}
-vsupplycomparators vddcomparators 0 {vdd}
-vrefp refp_source 0 1.3
-rrefp refp_source refp 10
-crefp refp 0 1n
-vrefn refn_source 0 0.5
-rrefn refn_source refn 10
-crefn refn 0 1n
-vvcm vcm_source 0 0.9
-rvcm vcm_source vcm 10
-cvcm vcm 0 1n
-
-* SIGNAL SOURCES
-* x from a 50 ohm source, loaded by the DAC array that samples it in phase 1; v1 and v2 held at
-* vcm through 200 ohm, with the capacitance that the integrators put on the OTA outputs. Dither off.
-bxp xp_source 0 v = 0.9 + v(x) / 2
-bxn xn_source 0 v = 0.9 - v(x) / 2
-rxp xp_source xp 50
-rxn xn_source xn 50
-cdacp xp 0 1p
-cdacn xn 0 1p
-vv1 v1_source 0 0.9
-rv1p v1_source v1p 200
-rv1n v1_source v1n 200
-rv2p v1_source v2p 200
-rv2n v1_source v2n 200
-cota1p v1p 0 1p
-cota1n v1n 0 1p
-cota2p v2p 0 0.5p
-cota2n v2n 0 0.5p
-vdither dither 0 0
-
-* BENCH CLOCKS AND BOOTSTRAP STAND-IN
-* Replace with phase_gen and bootstrap. Phase 1 of cycle k starts at 25 + 50k ns: p1d 26 to 50,
-* strobe 37.5 to 49.5, p2 50.5 to 74, p2d 51 to 74.5; 150 ps edges through 50 ohm. The gates
-* follow their input plus vdd during p1d.
-vp1d p1d_source 0 pulse(0 {vdd} 25.85n 150p 150p 23.85n 50n)
-vp1db p1db_source 0 pulse({vdd} 0 25.85n 150p 150p 23.85n 50n)
-vp2 p2_source 0 pulse({vdd} 0 23.85n 150p 150p 26.35n 50n)
-vp2b p2b_source 0 pulse(0 {vdd} 23.85n 150p 150p 26.35n 50n)
-vp2d p2d_source 0 pulse({vdd} 0 24.35n 150p 150p 26.35n 50n)
-vp2db p2db_source 0 pulse(0 {vdd} 24.35n 150p 150p 26.35n 50n)
-vstrobe strobe_source 0 pulse(0 {vdd} 37.5n 150p 150p 11.7n 50n)
-rp1d p1d_source p1d 50
-rp1db p1db_source p1db 50
-rp2 p2_source p2 50
-rp2b p2b_source p2b 50
-rp2d p2d_source p2d 50
-rp2db p2db_source p2db 50
-rstrobe strobe_source strobe 50
-bgatep gatep_source 0 v = (v(xp) + {vdd}) * v(p1d_source) / {vdd}
-bgaten gaten_source 0 v = (v(xn) + {vdd}) * v(p1d_source) / {vdd}
-rgatep gatep_source gatep 50
-rgaten gaten_source gaten 50
-
-* QUANTIZER
-xsummer xp xn gatep gaten v1p v1n v2p v2n vcm refp refn sump sumn p1d p1db p2 p2b p2d p2db
-+ dither dither dither dither vdd 0 summer
-xladder refp refn t0 t1 t2 t3 t4 t5 t6 t7 0 ladder
-xcomparator0 sump sumn t0 t7 strobe out0 outb0 vddcomparators 0 comparator
-xcomparator1 sump sumn t1 t6 strobe out1 outb1 vddcomparators 0 comparator
-xcomparator2 sump sumn t2 t5 strobe out2 outb2 vddcomparators 0 comparator
-xcomparator3 sump sumn t3 t4 strobe out3 outb3 vddcomparators 0 comparator
-xcomparator4 sump sumn t4 t3 strobe out4 outb4 vddcomparators 0 comparator
-xcomparator5 sump sumn t5 t2 strobe out5 outb5 vddcomparators 0 comparator
-xcomparator6 sump sumn t6 t1 strobe out6 outb6 vddcomparators 0 comparator
-xcomparator7 sump sumn t7 t0 strobe out7 outb7 vddcomparators 0 comparator
-
-* ESTIMATED WIRE LOADS
-* Summing nodes run past eight latches, the taps and the strobe line across them.
-cwiresump sump 0 30f
-cwiresumn sumn 0 30f
-cwiret0 t0 0 10f
-cwiret1 t1 0 10f
-cwiret2 t2 0 10f
-cwiret3 t3 0 10f
-cwiret4 t4 0 10f
-cwiret5 t5 0 10f
-cwiret6 t6 0 10f
-cwiret7 t7 0 10f
-cwirestrobe strobe 0 50f
-
-* LOGIC LOAD
-* Each output drives two logic inputs and 10 fF of wire.
-.subckt logic_load in vdd vss
-xn1 y1 in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xp1 y1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 y2 in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xp2 y2 in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire in vss 10f
-.ends logic_load
-xload0 out0 vdd 0 logic_load
-xload1 out1 vdd 0 logic_load
-xload2 out2 vdd 0 logic_load
-xload3 out3 vdd 0 logic_load
-xload4 out4 vdd 0 logic_load
-xload5 out5 vdd 0 logic_load
-xload6 out6 vdd 0 logic_load
-xload7 out7 vdd 0 logic_load
-xloadb0 outb0 vdd 0 logic_load
-xloadb1 outb1 vdd 0 logic_load
-xloadb2 outb2 vdd 0 logic_load
-xloadb3 outb3 vdd 0 logic_load
-xloadb4 outb4 vdd 0 logic_load
-xloadb5 outb5 vdd 0 logic_load
-xloadb6 outb6 vdd 0 logic_load
-xloadb7 outb7 vdd 0 logic_load
+* x holds for cycle m from 50m + 1 to 50(m + 1) ns; the control section writes it for each run
+vx x 0 pwl(0 0)
 
 .control
-save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(sump) v(sumn) v(x)
-+ i(vsupplycomparators) i(vsupply) i(vrefp)
-tran 0.1n 12.63u 0 0.47n
+save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(sump) v(sumn)
++ v(xcomparator0.refgatep) v(xcomparator0.refgaten) v(xcomparator1.refgatep) v(xcomparator1.refgaten)
++ v(xcomparator2.refgatep) v(xcomparator2.refgaten) v(xcomparator3.refgatep) v(xcomparator3.refgaten)
++ v(xcomparator4.refgatep) v(xcomparator4.refgaten) v(xcomparator5.refgatep) v(xcomparator5.refgaten)
++ v(xcomparator6.refgatep) v(xcomparator6.refgaten) v(xcomparator7.refgatep) v(xcomparator7.refgaten)
++ i(vsupplycomparators) i(vrefp)
 
-* THRESHOLDS
-* Output k first rises in the cycle whose x is just above its threshold; the threshold is taken
-* half a step below. The last rise is read too, so that an output that toggles counts against
-* the error. The staircase constants repeat the parameters above.
-let steps = 31
-let step = 0.004
-let start = -0.06
-set worst = 0
-foreach k 0 1 2 3 4 5 6 7
-  meas tran first_$k when v(out$k)=0.9 rise=1 from=110n
-  meas tran last_$k when v(out$k)=0.9 rise=last from=110n
-  let ideal = (2 * $k - 7) * 0.1
-  let rises = vector(2)
-  let rises[0] = first_$k
-  let rises[1] = last_$k
-  let index = floor((rises - 25n) / 50n) - 2
-  let window = floor(index / steps)
-  let level = (2 * window - 7) * 0.1 + start + (index - steps * window) * step
-  let threshold = level - step / 2
-  if index[0] >= 8 * steps
-    let threshold[0] = 0.8
-  end
-  if index[1] >= 8 * steps
-    let threshold[1] = 0.8
-  end
-  let error = vecmax(abs(threshold - ideal))
-  if error > $worst
-    set worst = "$&error"
-  end
-  let reported = threshold[0]
-  echo thr{$k}_v = $&reported
+* METHOD
+* Cycle m strobes at 25 + 50m ns and its decisions are read at 50(m + 1) ns from the SR latches.
+* A comparator decides against the difference of its two reference gates as they are cut from the
+* matrix at the strobe, so its threshold moves with that difference divided by the summer's gain.
+* Alone: the rotation held in state 0, comparator k on threshold k. Five runs of one lead-in cycle
+*   and one cycle a comparator halve a +-128 mV window around each threshold to 8 mV, from the
+*   decisions. Every cycle also records the gate differences and the summing nodes at the strobe,
+*   for each comparator's gate difference alone and for the summer's gain.
+* Rotating: one run at speed from state 0, two lead-in cycles, then 32 cycles in a fixed-seed
+*   random order of states, each state four times. Comparator k in state r holds threshold
+*   j = (k + r) mod 8: its threshold there is its threshold alone plus the change of its gate
+*   difference over the gain, read at every strobe; each pair (j, r) keeps its worst cycle.
+*   Each cycle also tests one pair by its decision, at its threshold alone moved to threshold j,
+*   plus or minus 20 mV in turn; a wrong decision is a miss.
+setplot const
+set rndseed=1
+let alone_runs = 5
+let window = 0.128
+let alone_lead = 1
+let rotating_lead = 2
+let rotating_tests = 32
+let margin = 0.02
+let ideal = 0 * vector(8)
+let alone_low = 0 * vector(8)
+let alone_high = 0 * vector(8)
+let gate_alone = 0 * vector(8)
+let gate_count = 0
+let fit_x = 0 * vector(alone_runs * 8)
+let fit_y = 0 * vector(alone_runs * 8)
+let fits = 0
+let deviation = 0 * vector(64)
+let samples = 0 * vector(64)
+let misses = 0
+let order = 0
+let choice = 0
+let cycles = 0
+let levels = 0
+let states = 0
+let tested = 0
+let source = 0
+let line_source = 0
+let line0 = 0
+let line1 = 0
+let line2 = 0
+let line3 = 0
+let line4 = 0
+let line5 = 0
+let line6 = 0
+let line7 = 0
+let stop_time = 0
+let strobe_time = 0
+let run = 0
+let m = 0
+let k = 0
+let j = 0
+let r = 0
+let pair = 0
+let swap = 0
+let other = 0
+let sign = 0
+let level = 0
+let decided = 0
+let expected = 0
+let previous = 0
+let current = 0
+let gate = 0
+let shift = 0
+let summed = 0
+let gain = 0
+let offset = 0
+let comparator_ua = 0
+let reference_ua = 0
+while k lt 8
+  let ideal[k] = (2 * k - 7) * 0.1
+  let alone_low[k] = ideal[k] - window
+  let alone_high[k] = ideal[k] + window
+  let k = k + 1
 end
-echo "thr_error_v = $worst"
 
-* GAIN AND CURRENTS
-meas tran low_p find v(sump) at=87.4n
-meas tran low_n find v(sumn) at=87.4n
-meas tran high_p find v(sump) at=12.5874u
-meas tran high_n find v(sumn) at=12.5874u
-let gain = (high_p - high_n - low_p + low_n) / 1.6
+* ALONE
+alter @vrotation0[pwl] = [ 0 $&supply ]
+alter @vrotation1[pwl] = [ 0 0 ]
+alter @vrotation2[pwl] = [ 0 0 ]
+alter @vrotation3[pwl] = [ 0 0 ]
+alter @vrotation4[pwl] = [ 0 0 ]
+alter @vrotation5[pwl] = [ 0 0 ]
+alter @vrotation6[pwl] = [ 0 0 ]
+alter @vrotation7[pwl] = [ 0 0 ]
+while run lt alone_runs
+  let cycles = alone_lead + 8
+  let levels = 0 * vector(cycles)
+  let m = alone_lead
+  while m lt cycles
+    let k = m - alone_lead
+    let levels[m] = (alone_low[k] + alone_high[k]) / 2
+    let m = m + 1
+  end
+  let levels[0] = levels[alone_lead]
+  let source = 0 * vector(4 * cycles)
+  let source[1] = levels[0]
+  let m = 0
+  while m lt cycles
+    let source[4 * m + 2] = 50n * (m + 1)
+    let source[4 * m + 3] = levels[m]
+    if m lt cycles - 1
+      let source[4 * m + 4] = 50n * (m + 1) + 1n
+      let source[4 * m + 5] = levels[m + 1]
+    end
+    let m = m + 1
+  end
+  alter @vx[pwl] = [ $&source ]
+  let stop_time = (cycles + 1) * 50n
+  tran 50n $&stop_time
+  let m = alone_lead
+  while m lt cycles
+    let k = m - alone_lead
+    let strobe_time = 24.9n + 50n * m
+    meas tran summed_p find v(sump) at=$&strobe_time
+    meas tran summed_n find v(sumn) at=$&strobe_time
+    let fit_x[fits] = levels[m]
+    let fit_y[fits] = summed_p - summed_n
+    let fits = fits + 1
+    foreach line 0 1 2 3 4 5 6 7
+      meas tran gate_p find v(xcomparator{$line}.refgatep) at=$&strobe_time
+      meas tran gate_n find v(xcomparator{$line}.refgaten) at=$&strobe_time
+      let gate_alone[$line] = gate_alone[$line] + gate_p - gate_n
+    end
+    let gate_count = gate_count + 1
+    let m = m + 1
+  end
+  linearize v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+  let m = alone_lead
+  while m lt cycles
+    let k = m - alone_lead
+    foreach line 0 1 2 3 4 5 6 7
+      if k eq $line
+        let decided = v(out$line)[m + 1] gt supply / 2
+      end
+    end
+    if decided
+      let alone_high[k] = levels[m]
+    else
+      let alone_low[k] = levels[m]
+    end
+    let m = m + 1
+  end
+  let run = run + 1
+  setplot const
+end
+let alone_error = (alone_low + alone_high) / 2 - ideal
+let alone_out = (alone_low le ideal - window + 1e-6) + (alone_high ge ideal + window - 1e-6)
+let gate_alone = gate_alone / gate_count
+* summer gain, least squares over every alone cycle
+let gain = (mean(fit_x * fit_y) - mean(fit_x) * mean(fit_y)) / (mean(fit_x * fit_x) - mean(fit_x) ^ 2)
+
+* ROTATING
+* states: a fixed-seed shuffle of four copies of 0 to 7; the pair tested by decision in each cycle
+* takes the thresholds of its state in a fixed-seed shuffled order
+let cycles = rotating_lead + rotating_tests
+let order = vector(rotating_tests)
+let order = order - 8 * floor(order / 8)
+let m = rotating_tests - 1
+while m gt 0
+  let other = rnd(m + 1)
+  let swap = order[m]
+  let order[m] = order[other]
+  let order[other] = swap
+  let m = m - 1
+end
+let choice = vector(64)
+let choice = choice - 8 * floor(choice / 8)
+let r = 0
+while r lt 8
+  let m = 7
+  while m gt 0
+    let other = rnd(m + 1)
+    let swap = choice[8 * r + m]
+    let choice[8 * r + m] = choice[8 * r + other]
+    let choice[8 * r + other] = swap
+    let m = m - 1
+  end
+  let r = r + 1
+end
+let states = 0 * vector(cycles)
+let levels = 0 * vector(cycles)
+let tested = 0 * vector(cycles) - 1
+let seen = 0 * vector(8)
+let m = rotating_lead
+while m lt cycles
+  let r = order[m - rotating_lead]
+  let j = choice[8 * r + seen[r]]
+  let seen[r] = seen[r] + 1
+  let k = j - r - 8 * floor((j - r) / 8)
+  let sign = 2 * (m - 2 * floor(m / 2)) - 1
+  let states[m] = r
+  let tested[m] = 8 * j + r
+  let levels[m] = ideal[j] + alone_error[k] + sign * margin
+  let m = m + 1
+end
+let levels[0] = levels[rotating_lead]
+let levels[1] = levels[rotating_lead]
+* Each line moves 4 ns after a strobe rises, as the logic moves it, so the state that the strobe of
+* cycle m sees is loaded at 29 + 50(m - 1) ns.
+foreach line 0 1 2 3 4 5 6 7
+  let line_source = 0 * vector(4 * cycles - 2)
+  let line_source[1] = supply * ($line eq 0)
+  let m = 1
+  while m lt cycles
+    let previous = line_source[4 * m - 3]
+    let current = supply * (states[m] eq $line)
+    let line_source[4 * m - 2] = 29n + 50n * (m - 1)
+    let line_source[4 * m - 1] = previous
+    let line_source[4 * m] = 29.2n + 50n * (m - 1)
+    let line_source[4 * m + 1] = current
+    let m = m + 1
+  end
+  let line$line = line_source
+end
+alter @vrotation0[pwl] = [ $&line0 ]
+alter @vrotation1[pwl] = [ $&line1 ]
+alter @vrotation2[pwl] = [ $&line2 ]
+alter @vrotation3[pwl] = [ $&line3 ]
+alter @vrotation4[pwl] = [ $&line4 ]
+alter @vrotation5[pwl] = [ $&line5 ]
+alter @vrotation6[pwl] = [ $&line6 ]
+alter @vrotation7[pwl] = [ $&line7 ]
+let source = 0 * vector(4 * cycles)
+let source[1] = levels[0]
+let m = 0
+while m lt cycles
+  let source[4 * m + 2] = 50n * (m + 1)
+  let source[4 * m + 3] = levels[m]
+  if m lt cycles - 1
+    let source[4 * m + 4] = 50n * (m + 1) + 1n
+    let source[4 * m + 5] = levels[m + 1]
+  end
+  let m = m + 1
+end
+alter @vx[pwl] = [ $&source ]
+let stop_time = (cycles + 1) * 50n
+tran 50n $&stop_time
+meas tran comparator_supply avg i(vsupplycomparators) from=100n to=$&stop_time
+meas tran reference_supply avg i(vrefp) from=100n to=$&stop_time
+let comparator_ua = -1e6 * comparator_supply
+let reference_ua = -1e6 * reference_supply
+let m = rotating_lead
+while m lt cycles
+  let r = states[m]
+  let strobe_time = 24.9n + 50n * m
+  foreach line 0 1 2 3 4 5 6 7
+    meas tran gate_p find v(xcomparator{$line}.refgatep) at=$&strobe_time
+    meas tran gate_n find v(xcomparator{$line}.refgaten) at=$&strobe_time
+    let k = $line
+    let j = k + r - 8 * floor((k + r) / 8)
+    let pair = 8 * j + r
+    let shift = (gate_p - gate_n - gate_alone[k]) / gain - (ideal[j] - ideal[k])
+    if abs(shift) ge abs(deviation[pair])
+      let deviation[pair] = shift
+    end
+    let samples[pair] = samples[pair] + 1
+  end
+  let m = m + 1
+end
+linearize v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+let m = rotating_lead
+while m lt cycles
+  let pair = tested[m]
+  let j = floor(pair / 8)
+  let r = pair - 8 * j
+  let k = j - r - 8 * floor((j - r) / 8)
+  let expected = levels[m] gt ideal[j] + alone_error[k]
+  foreach line 0 1 2 3 4 5 6 7
+    if k eq $line
+      let decided = v(out$line)[m + 1] gt supply / 2
+    end
+  end
+  if decided ne expected
+    let misses = misses + 1
+  end
+  let m = m + 1
+end
+setplot const
+
+* FIGURES
+* Errors against (2j - 7) x 0.1 V. A comparator whose decisions leave its window has no measured
+* threshold, and counts as 1 V.
+let pair_error = 0 * vector(64)
+let pair = 0
+while pair lt 64
+  let j = floor(pair / 8)
+  let r = pair - 8 * j
+  let k = j - r - 8 * floor((j - r) / 8)
+  let pair_error[pair] = abs(alone_error[k] + deviation[pair])
+  if alone_out[k] gt 0
+    let pair_error[pair] = 1
+  end
+  let pair = pair + 1
+end
+foreach line 0 1 2 3 4 5 6 7
+  let level = ideal[$line] + alone_error[$line]
+  echo "thr{$line}_v = $&level"
+end
+let thr_error_v = vecmax(pair_error)
+let rotation_error_mv = 1000 * vecmax(abs(deviation))
+let unsampled = 64 - mean(samples gt 0) * 64
+echo "thr_error_v = $&thr_error_v"
+echo "rotation_error_mv = $&rotation_error_mv"
+echo "rotation_decision_misses = $&misses"
+echo "unsampled_pairs = $&unsampled"
 echo "summer_gain = $&gain"
-meas tran comparators_supply avg i(vsupplycomparators) from=1u to=2u
-meas tran summer_supply avg i(vsupply) from=1u to=2u
-meas tran reference_supply avg i(vrefp) from=1u to=2u
-let comparators_ua = -comparators_supply * 1e6
-let summer_ua = -summer_supply * 1e6
-let reference_ua = -reference_supply * 1e6
-echo "comparator_current_ua = $&comparators_ua"
-echo "summer_current_ua = $&summer_ua"
+echo "comparator_current_ua = $&comparator_ua"
 echo "ladder_current_ua = $&reference_ua"
 .endc
 

@@ -1,6 +1,8 @@
-// Data weighted averaging of the eight DAC units, with the output code and the dither bits.
+// Data weighted averaging of the eight DAC units, with the output code, the dither bits and the
+// comparators' threshold rotation.
 module dwa (
     input  logic       clk,           // clk_out, rises at the start of phase 1
+    input  logic       strobe,        // comparators evaluate while high
     input  logic       rst_n,
     input  logic       dwa_en,
     input  logic       dither_en,
@@ -8,7 +10,8 @@ module dwa (
     output logic [7:0] select,        // unit k to refp in phase 2
     output logic [3:0] code,          // y[n] during cycle n + 1
     output logic [1:0] dither_high,
-    output logic [1:0] dither_low
+    output logic [1:0] dither_low,
+    output logic [7:0] rotation       // line r high: comparator k on threshold (k + r) mod 8
 );
 
   logic [3:0]  count;
@@ -19,6 +22,7 @@ module dwa (
   logic [15:0] random;
   logic [15:0] span;
   logic        feedback;
+  logic [2:0]  turn;
 
   // count rather than decode the thermometer code, so a bubble cannot break contiguity
   always_comb begin
@@ -57,5 +61,16 @@ module dwa (
 
   assign dither_high = dither_en ? {random[7], random[0]} : 2'b00;
   assign dither_low  = dither_en ? ~{random[7], random[0]} : 2'b00;
+
+  // THRESHOLD ROTATION
+  // Move on the strobe's rising edge, while every reference gate is held by its sampling switch.
+  // Bits five apart share none with the previous state's, nor with the dither bits of the same cycle.
+  always_ff @(posedge strobe or negedge rst_n) begin
+    if (!rst_n) turn <= 3'd0;
+    else turn <= {random[14], random[9], random[4]};
+  end
+
+  // decoded from three bits, so one-hot from any state
+  assign rotation = 8'd1 << turn;
 
 endmodule

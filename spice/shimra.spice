@@ -33,21 +33,27 @@ xota2 s2p s2n o2p o2n vcm p1 p1b p2 p2b rst vbp vbpc vbnc vbn vdd vss ota units=
 xsummer inp inn gatep gaten o1p o1n o2p o2n vcm refp refn sump sumn p1d p1db p2 p2b p2d p2db
 + ditherhi0 ditherhi1 ditherlo0 ditherlo1 vdd vss summer
 xladder refp refn t0 t1 t2 t3 t4 t5 t6 t7 vss ladder
-xcomparator0 sump sumn t0 t7 strobe level0 levelb0 vdd vss comparator
-xcomparator1 sump sumn t1 t6 strobe level1 levelb1 vdd vss comparator
-xcomparator2 sump sumn t2 t5 strobe level2 levelb2 vdd vss comparator
-xcomparator3 sump sumn t3 t4 strobe level3 levelb3 vdd vss comparator
-xcomparator4 sump sumn t4 t3 strobe level4 levelb4 vdd vss comparator
-xcomparator5 sump sumn t5 t2 strobe level5 levelb5 vdd vss comparator
-xcomparator6 sump sumn t6 t1 strobe level6 levelb6 vdd vss comparator
-xcomparator7 sump sumn t7 t0 strobe level7 levelb7 vdd vss comparator
+* comparator k on threshold (k + r) mod 8 while rotation line r is high
+xrotation t0 t1 t2 t3 t4 t5 t6 t7 rotation0 rotation1 rotation2 rotation3 rotation4 rotation5
++ rotation6 rotation7 thresholdp0 thresholdp1 thresholdp2 thresholdp3 thresholdp4 thresholdp5
++ thresholdp6 thresholdp7 thresholdn0 thresholdn1 thresholdn2 thresholdn3 thresholdn4 thresholdn5
++ thresholdn6 thresholdn7 vdd vss rotation
+xcomparator0 sump sumn thresholdp0 thresholdn0 strobe level0 levelb0 vdd vss comparator
+xcomparator1 sump sumn thresholdp1 thresholdn1 strobe level1 levelb1 vdd vss comparator
+xcomparator2 sump sumn thresholdp2 thresholdn2 strobe level2 levelb2 vdd vss comparator
+xcomparator3 sump sumn thresholdp3 thresholdn3 strobe level3 levelb3 vdd vss comparator
+xcomparator4 sump sumn thresholdp4 thresholdn4 strobe level4 levelb4 vdd vss comparator
+xcomparator5 sump sumn thresholdp5 thresholdn5 strobe level5 levelb5 vdd vss comparator
+xcomparator6 sump sumn thresholdp6 thresholdn6 strobe level6 levelb6 vdd vss comparator
+xcomparator7 sump sumn thresholdp7 thresholdn7 strobe level7 levelb7 vdd vss comparator
 
 * DWA LOGIC
 * d_cosim takes the first node of a vector as its top bit
-alogicin [dither_en dwa_en rst_n clk_out level7 level6 level5 level4 level3 level2 level1 level0]
-+ [logic11 logic10 logic9 logic8 logic7 logic6 logic5 logic4 logic3 logic2 logic1 logic0] logic_in
-alogic [logic11 logic10 logic9 logic8 logic7 logic6 logic5 logic4 logic3 logic2 logic1 logic0]
-+ [early15 early14 early13 early12 early11 early10 early9 early8 early7 early6 early5 early4 early3 early2 early1 early0] dwa_logic
+alogicin [strobe dither_en dwa_en rst_n clk_out level7 level6 level5 level4 level3 level2 level1 level0]
++ [logic12 logic11 logic10 logic9 logic8 logic7 logic6 logic5 logic4 logic3 logic2 logic1 logic0] logic_in
+alogic [logic12 logic11 logic10 logic9 logic8 logic7 logic6 logic5 logic4 logic3 logic2 logic1 logic0]
++ [early23 early22 early21 early20 early19 early18 early17 early16 early15 early14 early13 early12
++ early11 early10 early9 early8 early7 early6 early5 early4 early3 early2 early1 early0] dwa_logic
 adelay0 early0 out0 logic_delay
 adelay1 early1 out1 logic_delay
 adelay2 early2 out2 logic_delay
@@ -64,9 +70,19 @@ adelay12 early12 out12 logic_delay
 adelay13 early13 out13 logic_delay
 adelay14 early14 out14 logic_delay
 adelay15 early15 out15 logic_delay
-alogicout [out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15]
+adelay16 early16 out16 logic_delay
+adelay17 early17 out17 logic_delay
+adelay18 early18 out18 logic_delay
+adelay19 early19 out19 logic_delay
+adelay20 early20 out20 logic_delay
+adelay21 early21 out21 logic_delay
+adelay22 early22 out22 logic_delay
+adelay23 early23 out23 logic_delay
+alogicout [out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
++ out16 out17 out18 out19 out20 out21 out22 out23]
 + [select0 select1 select2 select3 select4 select5 select6 select7 code0 code1 code2 code3
-+ ditherhi0 ditherhi1 ditherlo0 ditherlo1] logic_out
++ ditherhi0 ditherhi1 ditherlo0 ditherlo1
++ rotation0 rotation1 rotation2 rotation3 rotation4 rotation5 rotation6 rotation7] logic_out
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 * Keep d_cosim's own delay at 1 ps: with a longer one it drops an output change when two inputs
 * change inside one time step. The buffers carry the logic's delay instead.
@@ -102,6 +118,40 @@ cwire_o2n o2n vss 40f
 * summer to the eight comparators
 cwire_sump sump vss 20f
 cwire_sumn sumn vss 20f
+* rotation: each one-hot line runs past 16 switches, each tap to 16 switches, and each output to
+* its comparator's sampling switch
+cwire_rotation0 rotation0 vss 20f
+cwire_rotation1 rotation1 vss 20f
+cwire_rotation2 rotation2 vss 20f
+cwire_rotation3 rotation3 vss 20f
+cwire_rotation4 rotation4 vss 20f
+cwire_rotation5 rotation5 vss 20f
+cwire_rotation6 rotation6 vss 20f
+cwire_rotation7 rotation7 vss 20f
+cwire_t0 t0 vss 20f
+cwire_t1 t1 vss 20f
+cwire_t2 t2 vss 20f
+cwire_t3 t3 vss 20f
+cwire_t4 t4 vss 20f
+cwire_t5 t5 vss 20f
+cwire_t6 t6 vss 20f
+cwire_t7 t7 vss 20f
+cwire_thresholdp0 thresholdp0 vss 10f
+cwire_thresholdp1 thresholdp1 vss 10f
+cwire_thresholdp2 thresholdp2 vss 10f
+cwire_thresholdp3 thresholdp3 vss 10f
+cwire_thresholdp4 thresholdp4 vss 10f
+cwire_thresholdp5 thresholdp5 vss 10f
+cwire_thresholdp6 thresholdp6 vss 10f
+cwire_thresholdp7 thresholdp7 vss 10f
+cwire_thresholdn0 thresholdn0 vss 10f
+cwire_thresholdn1 thresholdn1 vss 10f
+cwire_thresholdn2 thresholdn2 vss 10f
+cwire_thresholdn3 thresholdn3 vss 10f
+cwire_thresholdn4 thresholdn4 vss 10f
+cwire_thresholdn5 thresholdn5 vss 10f
+cwire_thresholdn6 thresholdn6 vss 10f
+cwire_thresholdn7 thresholdn7 vss 10f
 * dac_driver: one switch gate each
 cwire_drive0 hi0 vss 5f
 cwire_driven0 lo0 vss 5f
