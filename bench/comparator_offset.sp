@@ -75,7 +75,7 @@ alterparam xfirst = -0.6
 reset
 tran 10p 100n 0 30p
 meas tran charge integ i(vcurrent) from=63n to=74.9n
-meas tran inpstart find v(inp4) at=75.5n
+meas tran inpstart find v(inp4) at=63n
 meas tran inpend find v(inp4) at=74.9n
 let cin = charge / (inpend - inpstart) * 1e15
 echo "cin_ff = $&cin"

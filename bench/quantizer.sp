@@ -18,9 +18,9 @@ save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(sump) v(s
 * Cycle m strobes at 25 + 50m ns and its decisions are read at 50(m + 1) ns from the SR latches.
 * A comparator decides against the difference of its two reference gates as they are cut from the
 * matrix at the strobe, so its threshold moves with that difference divided by the summer's gain.
-* Alone: the rotation held in state 0, comparator k on threshold k. Five runs of one lead-in cycle
-*   and one cycle a comparator halve a +-128 mV window around each threshold to 8 mV, from the
-*   decisions. Every cycle also records the gate differences and the summing nodes at the strobe,
+* Alone: the rotation held in state 0, comparator k on threshold k. Five runs of two lead-in
+*   cycles and one cycle a comparator halve a +-128 mV window around each threshold to 8 mV, from
+*   the decisions. With one lead-in cycle the first comparator read 60 mV high at ss_cold. Every cycle also records the gate differences and the summing nodes at the strobe,
 *   for each comparator's gate difference alone and for the summer's gain.
 * Rotating: one run at speed from state 0, two lead-in cycles, then 32 cycles in a fixed-seed
 *   random order of states, each state four times. Comparator k in state r holds threshold
@@ -32,7 +32,7 @@ setplot const
 set rndseed=1
 let alone_runs = 5
 let window = 0.128
-let alone_lead = 1
+let alone_lead = 2
 let rotating_lead = 2
 let rotating_tests = 32
 let margin = 0.02
