@@ -20,8 +20,9 @@ save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(sump) v(s
 * matrix at the strobe, so its threshold moves with that difference divided by the summer's gain.
 * Alone: the rotation held in state 0, comparator k on threshold k. Five runs of two lead-in
 *   cycles and one cycle a comparator halve a +-128 mV window around each threshold to 8 mV, from
-*   the decisions. With one lead-in cycle the first comparator read 60 mV high at ss_cold. Every cycle also records the gate differences and the summing nodes at the strobe,
-*   for each comparator's gate difference alone and for the summer's gain.
+*   the decisions (with one lead-in cycle the first comparator read 60 mV high at ss_cold). Every
+*   cycle also records the gate differences and the summing nodes at the strobe, for each
+*   comparator's gate difference alone and for the summer's gain.
 * Rotating: one run at speed from state 0, two lead-in cycles, then 32 cycles in a fixed-seed
 *   random order of states, each state four times. Comparator k in state r holds threshold
 *   j = (k + r) mod 8: its threshold there is its threshold alone plus the change of its gate
