@@ -5,7 +5,8 @@ usage: cosim_bench.py [--cycles N] [--seed S] [--folder DIR]
 
 Thermometer bits change 0.01 to 0.15 ns apart, in both directions and in random order, as the
 comparators fall after each strobe. The selection and the code are read late in each cycle and
-compared with the RTL's rule. Prints slips (cycles that disagree) and cycles.
+compared with the RTL's rule, and the rotation lines must be one-hot. Prints slips (cycles that
+disagree) and cycles.
 """
 import argparse
 import os
@@ -104,11 +105,16 @@ def deck(codes, seed, logic_text):
     # clk_out rises with phase 1: the first rising clk after release, then every second one
     first = (np.floor(release / CLOCK) + 1) * CLOCK
     lines.append(f"vclock_out clk_out 0 pulse(0 {VDD} {first:.5e} {EDGE} {EDGE} {CLOCK - EDGE} {2 * CLOCK})")
+    # strobe in the middle of phase 1 until its end, from reset on
+    strobe = first - 1.5 * CLOCK
+    lines.append(f"vstrobe strobe 0 pulse(0 {VDD} {strobe:.5e} {EDGE} {EDGE} {CLOCK / 2 - EDGE} {2 * CLOCK})")
     for bit, changes in thermometer_events(codes, seed, first).items():
         lines.append(f"vlevel{bit} level{bit} 0 pwl({pwl(changes, 0.0)})")
-    outputs = [f"select{unit}" for unit in range(8)] + [f"code{bit}" for bit in range(4)]
-    lines.append("xlogic dither_en dwa_en rst_n clk_out " + " ".join(f"level{bit}" for bit in range(8)) + " "
-                 + " ".join(outputs) + " ditherhi0 ditherhi1 ditherlo0 ditherlo1 dwa_logic")
+    outputs = ([f"select{unit}" for unit in range(8)] + [f"code{bit}" for bit in range(4)]
+               + [f"rotation{state}" for state in range(8)])
+    lines.append("xlogic strobe dither_en dwa_en rst_n clk_out " + " ".join(f"level{bit}" for bit in range(8)) + " "
+                 + " ".join(outputs[:12]) + " ditherhi0 ditherhi1 ditherlo0 ditherlo1 " + " ".join(outputs[12:])
+                 + " dwa_logic")
     lines += [".control", "set num_threads=1", f"tran 0.1n {stop:.5e}",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata cosim.txt v(clk_out) " + " ".join(f"v({name})" for name in outputs), ".endc", ".end"]
@@ -122,8 +128,8 @@ def read_outputs(path):
             rows = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: {error}") from error
-    if rows.shape[1] != len(names) or len(names) != 14:
-        raise BenchError(f"{path}: 14 columns expected, found {len(names)}")
+    if rows.shape[1] != len(names) or len(names) != 22:
+        raise BenchError(f"{path}: 22 columns expected, found {len(names)}")
     return rows
 
 
@@ -140,7 +146,8 @@ def count_slips(rows, codes, first):
         bits = rows[index, 2:] > VDD / 2
         selection = sum(int(bits[unit]) << unit for unit in range(8))
         code = sum(int(bits[8 + bit]) << bit for bit in range(4))
-        slips += int(selection != selections[cycle] or code != registers[cycle])
+        one_hot = int(np.sum(bits[12:20])) == 1
+        slips += int(selection != selections[cycle] or code != registers[cycle] or not one_hot)
     return slips
 
 
