@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all tables cosim logic modulator plot test pytest clean
+.PHONY: all tables cosim logic modulator plot crossed test pytest clean
 
 all: tables cosim logic modulator
 
@@ -36,6 +36,11 @@ modulator: cosim
 RECORD := $(BUILD)/signoff/shimra.sim.modulator/spec/modulator/tt/modulator.txt
 plot:
 	$(PYTHON) analysis/plot_modulator.py $(RECORD) doc/modulator_tt.png "modulator, fast mode, -6 dBFS, tt, schematic (whole-tt)"
+
+# CROSSED CORNERS
+# Outside CI: the shortest bench of each block at the crossed corners, table in doc/crossed_corners.rst
+crossed:
+	$(PYTHON) crossed/run_crossed.py
 
 # WHAT CI RUNS
 # Whole runs take about an hour each, so signoff runs one a core.
