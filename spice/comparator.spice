@@ -43,21 +43,16 @@ xtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32
 xtailreset tail clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LATCH
-* 4 um2 each for offset: at 1 um2 they gave 2.5 of the 3.4 mV sigma. L = 0.5 for speed: at
-* L = 1 a 1 mV decision took 4.1 ns.
-xlatchna latcha latchb draina vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xlatchnb latchb latcha drainb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-* Keep lvt: a standard-Vth pair left the winning node undriven, and the quantizer's outputs
-* toggled up to 60 mV above their thresholds.
+xlatchna latcha latchb draina vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatchnb latchb latcha drainb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatchpa latcha latchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatchpb latchb latcha vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESET
 xresetla latcha clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetlb latchb clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L = 0.5 for offset: these still conduct as the tail turns on; at L = 0.15 they gave 1.2 mV sigma.
-xresetda draina clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresetdb drainb clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresetda draina clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresetdb drainb clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BUFFERS
 * Equal loads on both latch nodes whatever the held state; an SR latch straight on the latch
