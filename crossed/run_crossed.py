@@ -98,7 +98,7 @@ def write(config, corners, source, results, seconds, failed_runs):
            "ranges allow and the named corners leave out, outside CI: ``make crossed`` runs",
            "``crossed/run_crossed.py`` on ``crossed/shimra_crossed.toml`` (kind models, schematics with",
            "estimated wire loads, nominal devices: no mismatch samples, fast mode). Pass or fail is signoff's status of",
-           "each run; the worst figure over the run's modes is shown.", "",
+           "each run; the worst figure over the run's modes is shown. This file is written by the script.", "",
            "Corners:", ""]
     for corner in config["corner"]:
         out.append(f"- {corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C, "
