@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all deps tables cosim logic layout modulator plot test pytest clean
+.PHONY: all deps tables cosim logic layout modulator plot crossed test pytest clean
 
 all: deps tables cosim logic layout modulator
 
@@ -49,6 +49,11 @@ modulator: cosim layout
 RECORD := $(BUILD)/signoff/shimra.sim.modulator/spec/modulator/tt/modulator.txt
 plot:
 	$(PYTHON) analysis/plot_modulator.py $(RECORD) doc/modulator_tt.png "modulator, fast mode, -6 dBFS, tt, schematic (whole-tt)"
+
+# CROSSED CORNERS
+# Outside CI: the shortest bench of each block at the crossed corners, table in doc/crossed_corners.rst
+crossed: deps cosim layout
+	$(PYTHON) crossed/run_crossed.py
 
 # WHAT CI RUNS
 # Every configuration in signoff/, each whole; a whole-circuit run takes about half an hour, so

@@ -1,4 +1,6 @@
 OTA operating point: headroom with the outputs at 0.9 V +- 0.4 V, gain, noise and current
+* KLU breaks .noise: this deck keeps the default solver
+.options sparse
 
 .include ../spice/ota.spice
 .include ../spice/bias.spice
