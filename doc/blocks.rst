@@ -71,8 +71,12 @@ int_caps       o1p o1n s1p s1n o2p o2n s2p s2n vcm vcmi p1 p1b p1d p1db p2 p2b p
 summer         xp xn gatep gaten v1p v1n v2p v2n vcm refp refn sump sumn
                p1d p1db p2 p2b p2d p2db ditherhi0 ditherhi1 ditherlo0 ditherlo1 vdd vss
 ladder         refp refn t0 t1 t2 t3 t4 t5 t6 t7 vss
+rotation       t0..t7 rotation0..rotation7 thresholdp0..thresholdp7 thresholdn0..thresholdn7
+               vdd vss
 comparator     inp inn refp refn strobe out outb vdd vss
 phase_gen      clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db strobe clk_out rst vdd vss
+dwa_logic      strobe dither_en dwa_en rst_n clk_out level0..level7 select0..select7
+               code0..code3 ditherhi0 ditherhi1 ditherlo0 ditherlo1 rotation0..rotation7
 =============  =========================================================================
 
 - ``dac_array``: unit k on the p side goes to refp when ``hi<k>`` is high (its pfet is driven
@@ -83,6 +87,12 @@ phase_gen      clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db strobe clk_out rst vdd 
 - ``summer``: ``ditherhi<k>`` drives dither capacitor k of the p side to refp (n side to refn)
   during p1d, ``ditherlo<k>`` the other way; with neither, the plate stays at vcm.
 - ``comparator``: ``out`` is high when inp - inn exceeds refp - refn at the strobe, and holds
-  until the next strobe. Comparator k (0 to 7) takes ladder taps t<k> and t<7-k>, for a
-  threshold of (2k - 7) x 0.1 V referred to the summer's differential input.
-- The DWA logic takes the eight ``out`` bits as the thermometer code.
+  until the next strobe.
+- ``rotation``: while line ``rotation<r>`` is high, comparator k takes ladder taps t<j> and
+  t<7-j> on ``thresholdp<k>`` and ``thresholdn<k>``, with j = (k + r) mod 8, for a threshold of
+  (2j - 7) x 0.1 V referred to the summer's differential input. The logic moves r, taken from
+  its LFSR, only while the strobe is high.
+- ``dwa_logic`` (``spice/dwa_logic.spice``, XSPICE only, included by the top level): the
+  bridges, d_cosim at 1 ps and the output buffers that carry the logic's delay. It counts the
+  ``out`` bits, so the rotation needs no unscrambling. From reset until the first rising
+  ``clk_out`` it drives four units from unit 0 and registers code 4.

@@ -67,8 +67,50 @@ Quantizer
   reference gates did not get their charge back. The tail is now pulled to vdd between strobes.
 - **The comparator_offset bench stalled at the pulse corners.** The 0 V source that reads the
   input charge sat straight on the summing node. 10 ohm of wire in series fixed it.
-- **Offset 4.1 mV sigma against a 1.67 mV budget (comparator_offset, tt, 8 samples; not
-  fixed).** Not yet traced to its devices; the row stands in ``signoff/pending``.
+- **Offset 3.38 mV sigma against a 1.67 mV budget (comparator_offset, tt, 16 samples; not
+  fixed).** Traced to its devices with a DC source in series with each gate (or a 1% change of
+  each capacitor), each sensitivity times the kit's matching sigma of that device: input pair
+  1.62 mV, reference pair 0.98 mV, latch NMOS 2.53 mV, drain resets 1.16 mV, kickback capacitors
+  on the reference gates 0.57 mV, the rest under 0.25 mV each; 3.43 mV in all. The input pair
+  counts 1.64 times, because the summer's nodes float and the eight comparators' gates take
+  charge at the strobe. Three attempts missed: latch NMOS 4/1 with drain resets at L 0.5
+  (4.05 mV, the lvt latch PMOS joined in), the same with standard-Vth latch PMOS (2.57 mV
+  estimated, but a 1 mV decision took 4.1 ns), and latch NMOS 8/0.5 with standard PMOS 4/0.5
+  (2.34 mV estimated, five samples from -1.97 to 6.39 mV, and the quantizer's outputs toggled,
+  thr_error 0.058 V). The input pair alone takes 1.62 of the 1.67 mV, so the row needs less
+  attenuation on the summer at the strobe, or a preamplifier. The comparator stays at its first
+  cut, and the row stands in ``signoff/pending``.
+- **A matrix of 2 um switches left 8.4% of a t0-to-t7 move at the next strobe (ss_cold, gate
+  deck).** The matrix and the comparator's own sampling switch are in series, and near 0.95 V
+  only the sampling pfet conducts there (about 50 kohm). 6 um matrix switches leave 5%
+  (10.3 mV at the latch, thr_error 0.104 V at ss_cold); 20 um left 7.5 mV. The rest is in the
+  comparator's sampling switch.
+- **The first comparator read 60 mV high with one lead-in cycle (quantizer, ss_cold).** It was
+  still settling from reset. The bench now runs two lead-in cycles.
+- **comparator_offset read an input capacitance of -11 fF.** The charge window was moved but
+  its start voltage was still read at the old time. Both now use 63 ns: 84 fF.
+
+DAC array layout
+----------------
+
+- **nsdm.1 between the top-plate switches.** Four devices had separate nsdm pieces 0.15 um
+  apart against 0.38 um. One nsdm now covers all four.
+- **step_v 0.668 V at tt on the extracted array, over 0.66 V.** The met4 top plate covered the
+  whole capm, and its fringe onto the bottom plate's met3 rim added 5.55 fF between the plates
+  of each unit (4.4% over the model). met4 and via3 now stay 2 um inside capm with a 0.5 um
+  lead: 2.3 to 2.65 fF, step_v 0.651 V.
+- **75 and 95 fF on gatep and gaten inside the array against 30 fF estimated for the whole
+  line.** The tracks were 0.22 um apart and gaten ran beside the control tracks. Double pitch
+  around both, each boosted line between static ones, and gate tracks ending above the last
+  unit: 61.5 and 64.6 fF, of which 20.5 fF is between gatep and gaten, which switch together.
+
+Benches
+-------
+
+- **ota_op gave no figure once the configuration used KLU.** KLU breaks .noise. The deck now
+  sets ``.options sparse`` itself.
+- **reset_release figures under 0.1 mV were refused as lacking a unit prefix.** The bench lists
+  them in ``as_printed``.
 
 Whole circuit
 -------------
