@@ -20,9 +20,12 @@ BOTTOM_X = SD_TRACK[-1] + 480                                    # bottom plate'
 STRIP_END = BOTTOM_X + 200
 PLATE_X, PLATE_Y, PLATE = STRIP_END + 1020, 800, 8150
 CAPM_END = PLATE_X + 200 + 7750
-TOPN_X = (CAPM_END + 1400, CAPM_END + 1900)     # met3 trunk, capm.11 needs 1.34 um from capm
-TOPP_X = (CAPM_END + 2350, CAPM_END + 2850)     # met4 trunk
-TILE_X = TOPP_X[1] + 400
+# Both top-plate trunks on met3, capm.11 needs 1.34 um from capm; the far side's leads cross the
+# near trunk. Trunks 0.34 wide, 2.66 um apart and 3 um from the mirrored column's: topp to topn
+# loads the summing nodes twice, as a differential load.
+NEAR_X = (CAPM_END + 1400, CAPM_END + 1740)
+FAR_X = (CAPM_END + 4400, CAPM_END + 4740)
+TILE_X = FAR_X[1] + 1500
 EAR_END = PLATE_X + PLATE + 750                 # dummy's met3 ear
 TAB_Y = 4875
 STACK_Y = 1000
@@ -30,17 +33,24 @@ VIA3_INSET = 2000
 LEAD = 250
 BUS_PITCH = 1000
 ROWS_TOP = 6 * TILE_Y
-TOPN_BUS = (ROWS_TOP + 700, ROWS_TOP + 1200)    # met3, 1.34 um clear of the dummies' capm
-TOPP_BUS = (ROWS_TOP + 1700, ROWS_TOP + 2200)   # met4
-SWITCH_Y = ROWS_TOP + 3000
-# the boosted gate lines between static ones, the inputs alike
-BUS_NETS = ["vss", "gatep", "gaten", "vdd", "inp", "inn", "refp", "refn"]
-TRACK_BOTTOM = -1000 - BUS_PITCH * len(BUS_NETS)
+# met4 top-plate buses between vss shields, so that each sees the same neighbours; 1.5 um gaps,
+# as the shields load the summing nodes
+SHIELD_LOW = (ROWS_TOP + 700, ROWS_TOP + 1200)
+TOPP_BUS = (ROWS_TOP + 2700, ROWS_TOP + 3200)
+SHIELD_MID = (ROWS_TOP + 4700, ROWS_TOP + 5200)
+TOPN_BUS = (ROWS_TOP + 6700, ROWS_TOP + 7200)
+SHIELD_HIGH = (ROWS_TOP + 8700, ROWS_TOP + 9200)
+SWITCH_Y = ROWS_TOP + 10200
+LINK_Y = {"p1": SWITCH_Y + 4600, "p2": SWITCH_Y + 5600, "vcmi": SWITCH_Y + 6600}
+# Order the buses so that each p line has the n line's neighbours at the same distances.
+BUS_ORDER = ["vss", "gatep", "vdd", "inp", "refp", "refn", "refp", "inn", "vdd", "gaten", "vss"]
+TRACK_BOTTOM = -1000 - BUS_PITCH * len(BUS_ORDER)
 SD_NETS = ["inp", "inn", "refp", "refn", "vdd", "vss"]
 
 # COMMON CENTROID
 # P at the corners and the centre, N on the edges: both linear and quadratic gradients cancel.
 # Each p unit sits beside the n unit of the same index. Rows counted from the bottom.
+# Columns 2 and 4 are the mirror images of columns 1 and 3 with p and n exchanged.
 PLACE = [["p0", "n0", "n4", "p4"],
          ["n1", "p1", "p5", "n5"],
          ["n6", "p6", "p2", "n2"],
@@ -50,9 +60,12 @@ PLACE = [["p0", "n0", "n4", "p4"],
 class Layout:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.flip = None        # x of the mirror's axis, doubled
 
     def rect(self, layer, x0, y0, x1, y1):
         assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)
+        if self.flip is not None:
+            x0, x1 = self.flip - x1, self.flip - x0
         for v in (x0, y0, x1, y1):
             assert v % 5 == 0, v
         self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
@@ -63,6 +76,8 @@ class Layout:
 
     def label(self, layer, text, x, y):
         """on the metal's own layer, texttype 5; LVS ignores 0/0 labels"""
+        if self.flip is not None:
+            x = self.flip - x
         self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=5))
 
     def via1(self, x, y):
@@ -164,116 +179,165 @@ def tile_nets(name):
     return f"lon{index}", f"hi{index}", "gaten", "inn"
 
 
-def draw(path, picture=None):
-    lay = Layout("dac_array")
-    # TRACKS
-    for col in range(6):
-        ox = col * TILE_X
-        real = 1 <= col <= 4
-        if real:
-            units = [PLACE[row][col - 1] for row in range(4)]
-            controls = []
-            for unit in units:
-                controls += list(tile_nets(unit)[:2])
-            gate_nets = ["gatep", "gaten"] + controls
-            sd_nets = SD_NETS
-        else:
-            gate_nets = ["vss"] * 10
-            sd_nets = ["vss"] * 6
-        for x, net in list(zip(GATE_TRACK, gate_nets)) + list(zip(SD_TRACK, sd_nets)):
-            # a real column's gate tracks end above its last unit, far from any plate
-            top = 5 * TILE_Y if (real and x in GATE_TRACK) else ROWS_TOP
-            lay.rect(MET2, ox + x - 130, TRACK_BOTTOM, ox + x + 130, top)
-            if net in BUS_NETS:
-                yb = -1000 - BUS_PITCH * BUS_NETS.index(net)
-                lay.via1(ox + x, yb)
-            else:
-                lay.label(MET2, net, ox + x, TRACK_BOTTOM + 200)
-        # top-plate trunks
-        if real:
-            lay.rect(MET3, ox + TOPN_X[0], 0, ox + TOPN_X[1], TOPN_BUS[1])
-            lay.rect(MET4, ox + TOPP_X[0], 0, ox + TOPP_X[1], TOPP_BUS[1])
-    # BUSES
-    for k, net in enumerate(BUS_NETS):
-        y = -1000 - BUS_PITCH * k
-        lay.rect(MET1, -500, y - 150, 6 * TILE_X, y + 150)
-        lay.label(MET1, net, -400, y)
+def other(side):
+    return "n" if side == "p" else "p"
 
-    # UNITS AND DUMMIES
+
+def track(lay, x, net, top):
+    lay.rect(MET2, x - 130, TRACK_BOTTOM, x + 130, top)
+    if net in BUS_ORDER:
+        for k, bus in enumerate(BUS_ORDER):
+            if bus == net:
+                lay.via1(x, -1000 - BUS_PITCH * k)
+    else:
+        lay.label(MET2, net, x, TRACK_BOTTOM + 200)
+
+
+def dummy_column(lay, ox):
+    for x in GATE_TRACK + SD_TRACK:
+        track(lay, ox + x, "vss", ROWS_TOP)
     for row in range(6):
-        for col in range(6):
-            ox, oy = col * TILE_X, row * TILE_Y
-            if 1 <= row <= 4 and 1 <= col <= 4:
-                name = PLACE[row - 1][col - 1]
-                refp_gate, refn_gate, input_gate, source = tile_nets(name)
-                tracks = dict(zip(SD_NETS, [ox + x for x in SD_TRACK]))
-                tracks["bottom"] = ox + BOTTOM_X
-                gx = {net: ox + x for x, net in zip(GATE_TRACK, ["gatep", "gaten"])}
-                units = [PLACE[r][col - 1] for r in range(4)]
-                k = units.index(name)
-                gx[refp_gate] = ox + GATE_TRACK[2 + 2 * k]
-                gx[refn_gate] = ox + GATE_TRACK[3 + 2 * k]
-                y = oy + STACK_Y
-                y = lay.tap(ox, y, "p", tracks["vss"]) + 300
-                y = lay.mos(ox, y, "n", 150, 1, ["refn", "bottom"], tracks, gx[refn_gate]) + 1000
-                lvt_low = y - 180
-                y = lay.mos(ox, y, "n", 150, 1, [source, "bottom"], tracks, gx[input_gate]) + 520
-                pfet_low = y
-                y = lay.mos(ox, y, "p", 350, 3, ["refp", "bottom", "refp", "bottom"], tracks,
-                            gx[refp_gate])
-                lay.rect(LVTN, ox + DIFF_X - 760, lvt_low, ox + DIFF_X + WIDTH + 310, y + 180)
-                y = lay.tap(ox, y + 300, "n", tracks["vdd"])
-                lay.rect(NWELL, ox + DIFF_X - 800, pfet_low - 180, ox + DIFF_X + WIDTH + 180,
-                         y + 180)
-                # bottom plate riser over the four drain strips
-                lay.rect(MET2, ox + BOTTOM_X - 185, oy + STACK_Y + 1100, ox + BOTTOM_X + 185,
-                         oy + STACK_Y + 5950)
-                if name[0] == "p":
-                    top_end, top_via = TOPP_X[1], None
-                else:
-                    top_end, top_via = TOPN_X[1] + 50, (TOPN_X[0] + TOPN_X[1]) // 2
-                lay.mim(ox, oy, top_end, top_via)
-            else:
-                # DUMMY: plates shorted by a via3 on a met3 ear, tied to vss
-                lay.mim(ox, oy, EAR_END, EAR_END - 300)
-                lay.rect(MET3, ox + PLATE_X + PLATE, oy + TAB_Y - 500, ox + EAR_END,
-                         oy + TAB_Y + 500)
-                lay.via1(ox + BOTTOM_X, oy + TAB_Y)
-                lay.rect(MET1, ox + SD_TRACK[5] - 160, oy + TAB_Y - 145, ox + BOTTOM_X + 160,
-                         oy + TAB_Y + 145)
-                lay.via1(ox + SD_TRACK[5], oy + TAB_Y)
+        dummy(lay, ox, row * TILE_Y)
 
-    # TOP-PLATE BUSES
-    lay.rect(MET3, TILE_X + SD_TRACK[4] - 250, TOPN_BUS[0], 4 * TILE_X + TOPN_X[1], TOPN_BUS[1])
-    lay.rect(MET4, TILE_X + SD_TRACK[3] - 250, TOPP_BUS[0], 4 * TILE_X + TOPP_X[1], TOPP_BUS[1])
 
-    # TOP-PLATE SWITCHES
-    # above column 1, drawn like a unit's stack: gates on p1 and p2, drains on the trunks
-    ox = TILE_X
-    gate_top = dict(zip(["p1", "p2"], [ox + x for x in GATE_TRACK[:2]]))
-    top_nets = ["vcmi", "sump", "sumn", "topp", "topn", "vss"]
-    tracks = dict(zip(top_nets, [ox + x for x in SD_TRACK]))
+def dummy(lay, ox, oy):
+    """plates shorted by a via3 on a met3 ear, tied to vss"""
+    lay.mim(ox, oy, EAR_END, EAR_END - 300)
+    lay.rect(MET3, ox + PLATE_X + PLATE, oy + TAB_Y - 500, ox + EAR_END, oy + TAB_Y + 500)
+    lay.via1(ox + BOTTOM_X, oy + TAB_Y)
+    lay.rect(MET1, ox + SD_TRACK[5] - 160, oy + TAB_Y - 145, ox + BOTTOM_X + 160,
+             oy + TAB_Y + 145)
+    lay.via1(ox + SD_TRACK[5], oy + TAB_Y)
+
+
+def column(lay, col, far):
+    """four units; the side `far` leads to the outer trunk"""
+    ox = col * TILE_X
+    units = [PLACE[row][col - 1] for row in range(4)]
+    controls = []
+    for unit in units:
+        controls += list(tile_nets(unit)[:2])
+    gate_nets = ["gate" + far, "gate" + other(far)] + controls
+    sd_nets = ["in" + far, "in" + other(far)] + SD_NETS[2:]
+    # a real column's gate tracks end above its last unit, far from any plate
+    for x, net in zip(GATE_TRACK, gate_nets):
+        track(lay, ox + x, net, 5 * TILE_Y)
+    for x, net in zip(SD_TRACK, sd_nets):
+        track(lay, ox + x, net, ROWS_TOP)
+    # TRUNKS
+    for x in (NEAR_X, FAR_X):
+        lay.rect(MET3, ox + x[0], 0, ox + x[1], TOPN_BUS[1])
+    trunk_net = {"top" + far: FAR_X, "top" + other(far): NEAR_X}
+    for net, bus in (("topp", TOPP_BUS), ("topn", TOPN_BUS)):
+        x = trunk_net[net]
+        lay.square(VIA3, ox + (x[0] + x[1]) // 2, sum(bus) // 2, 200)
+    for row in (0, 5):
+        dummy(lay, ox, row * TILE_Y)
+    # UNITS
+    tracks = {net: ox + x for x, net in zip(SD_TRACK, sd_nets)}
+    tracks["bottom"] = ox + BOTTOM_X
+    gx = {net: ox + x for x, net in zip(GATE_TRACK, gate_nets)}
+    for row, name in enumerate(units, 1):
+        oy = row * TILE_Y
+        refp_gate, refn_gate, input_gate, source = tile_nets(name)
+        y = oy + STACK_Y
+        y = lay.tap(ox, y, "p", tracks["vss"]) + 300
+        y = lay.mos(ox, y, "n", 150, 1, ["refn", "bottom"], tracks, gx[refn_gate]) + 1000
+        lvt_low = y - 180
+        y = lay.mos(ox, y, "n", 150, 1, [source, "bottom"], tracks, gx[input_gate]) + 520
+        pfet_low = y
+        y = lay.mos(ox, y, "p", 350, 3, ["refp", "bottom", "refp", "bottom"], tracks,
+                    gx[refp_gate])
+        lay.rect(LVTN, ox + DIFF_X - 760, lvt_low, ox + DIFF_X + WIDTH + 310, y + 180)
+        y = lay.tap(ox, y + 300, "n", tracks["vdd"])
+        lay.rect(NWELL, ox + DIFF_X - 800, pfet_low - 180, ox + DIFF_X + WIDTH + 180, y + 180)
+        # bottom plate riser over the four drain strips
+        lay.rect(MET2, ox + BOTTOM_X - 185, oy + STACK_Y + 1100, ox + BOTTOM_X + 185,
+                 oy + STACK_Y + 5950)
+        trunk = FAR_X if name[0] == far else NEAR_X
+        lay.mim(ox, oy, trunk[1] + 50, (trunk[0] + trunk[1]) // 2)
+
+
+def switches(lay, ox, side):
+    """top-plate switches of one side, drawn like a unit's stack, gate tracks on the left"""
+    top, total = "top" + side, "sum" + side
+    gate_top = {"p1": ox + GATE_TRACK[0], "p2": ox + GATE_TRACK[1]}
+    tracks = {"vcmi": ox + SD_TRACK[0], total: ox + SD_TRACK[1], top: ox + SD_TRACK[2],
+              "vss": ox + SD_TRACK[5]}
     y = SWITCH_Y
     y = lay.tap(ox, y, "p", tracks["vss"]) + 300
     lvt_low = y - 180
-    y = lay.mos(ox, y, "n", 150, 1, ["vcmi", "topp"], tracks, gate_top["p1"]) + 400
-    y = lay.mos(ox, y, "n", 150, 1, ["vcmi", "topn"], tracks, gate_top["p1"]) + 400
-    y = lay.mos(ox, y, "n", 150, 3, ["sump", "topp", "sump", "topp"], tracks, gate_top["p2"]) + 400
-    y = lay.mos(ox, y, "n", 150, 3, ["sumn", "topn", "sumn", "topn"], tracks, gate_top["p2"])
+    y = lay.mos(ox, y, "n", 150, 1, ["vcmi", top], tracks, gate_top["p1"]) + 400
+    y = lay.mos(ox, y, "n", 150, 3, [total, top, total, top], tracks, gate_top["p2"])
     lay.rect(LVTN, ox + DIFF_X - 760, lvt_low, ox + DIFF_X + WIDTH + 310, y + 180)
-    # one nsdm over the four: nsdm.1 wants 0.38 um between pieces
+    # one nsdm over both: nsdm.1 wants 0.38 um between pieces
     lay.rect(NSDM, ox + DIFF_X - 125, lvt_low + 55, ox + DIFF_X + WIDTH + 125, y + 125)
     stack_top = y + 500
     for net, x in list(gate_top.items()) + list(tracks.items()):
-        low = {"topp": TOPP_BUS[0], "topn": TOPN_BUS[0], "vss": ROWS_TOP - 500}
-        low = low.get(net, SWITCH_Y - 500)
-        lay.rect(MET2, x - 130, low, x + 130, stack_top)
-        if net in ("p1", "p2", "vcmi", "sump", "sumn"):
-            lay.label(MET2, net, x, stack_top - 200)
-    lay.via2(tracks["topn"], sum(TOPN_BUS) // 2)
-    lay.via2(tracks["topp"], sum(TOPP_BUS) // 2)
-    lay.rect(MET3, tracks["topp"] - 250, TOPP_BUS[0], tracks["topp"] + 250, TOPP_BUS[1])
-    lay.square(VIA3, tracks["topp"], sum(TOPP_BUS) // 2, 200)
+        low = {top: TOPP_BUS[0], "vss": SHIELD_HIGH[0]}.get(net, SWITCH_Y - 500)
+        high = LINK_Y[net] + 200 if net in LINK_Y else stack_top
+        lay.rect(MET2, x - 130, low, x + 130, high)
+        if net in LINK_Y:
+            lay.via2(x, LINK_Y[net])
+    lay.label(MET2, total, tracks[total], stack_top - 200)
+    # both top tracks run down to the lower bus, each joining its own
+    bus = TOPP_BUS if side == "p" else TOPN_BUS
+    for x, band in ((tracks[top], bus), (tracks["vss"], SHIELD_HIGH)):
+        stack_via(lay, x, sum(band) // 2)
+    return stack_top
+
+
+def stack_via(lay, x, y):
+    """met2 to met4"""
+    lay.via2(x, y)
+    lay.rect(MET3, x - 250, y - 250, x + 250, y + 250)
+    lay.square(VIA3, x, y, 200)
+
+
+def draw(path, picture=None):
+    lay = Layout("dac_array")
+    # mirror axes, doubled
+    flips = {2: 5 * TILE_X, 4: 9 * TILE_X, 5: 11 * TILE_X}
+    # COLUMNS
+    for col in range(6):
+        lay.flip = flips.get(col)
+        if col in (0, 5):
+            dummy_column(lay, col * TILE_X)
+        else:
+            column(lay, col, "n" if col in flips else "p")
+    lay.flip = None
+    # BUSES
+    for k, net in enumerate(BUS_ORDER):
+        y = -1000 - BUS_PITCH * k
+        lay.rect(MET1, -500, y - 150, 6 * TILE_X + 500, y + 150)
+        if net not in BUS_ORDER[:k]:
+            lay.label(MET1, net, -400, y)
+
+    # TOP-PLATE SWITCHES
+    # mirror images about the boundary of columns 1 and 2, so that the p1 and p2 links are short
+    lay.flip = 3 * TILE_X
+    stack_top = switches(lay, TILE_X, "p")
+    lay.flip = None
+    switches(lay, 2 * TILE_X, "n")
+    # the shields' vss: columns 1 and 2 carry their vss tracks up through the buses
+    for flip in (None, flips[2]):
+        lay.flip = flip
+        x = (1 if flip is None else 2) * TILE_X + SD_TRACK[5]
+        lay.rect(MET2, x - 130, ROWS_TOP - 500, x + 130, SHIELD_HIGH[1])
+        for band in (SHIELD_LOW, SHIELD_MID, SHIELD_HIGH):
+            stack_via(lay, x, sum(band) // 2)
+    lay.flip = None
+    # TOP-PLATE BUSES AND SHIELDS
+    left = TILE_X + SD_TRACK[5] - 250
+    right = 5 * TILE_X - NEAR_X[0]
+    for band in (SHIELD_LOW, TOPP_BUS, SHIELD_MID, TOPN_BUS, SHIELD_HIGH):
+        lay.rect(MET4, left, band[0], right, band[1])
+    # LINKS between the two sides' p1, p2 and vcmi
+    for net, y in LINK_Y.items():
+        x = {"p1": GATE_TRACK[0], "p2": GATE_TRACK[1], "vcmi": SD_TRACK[0]}[net]
+        lay.rect(MET3, 2 * TILE_X - x - 250, y - 200, 2 * TILE_X + x + 250, y + 200)
+        lay.label(MET3, net, 2 * TILE_X + x, y)
+    assert stack_top + 300 < min(LINK_Y.values()) - 200
 
     library = gdstk.Library("dac_array", unit=1e-6, precision=1e-9)
     library.add(lay.cell)
@@ -300,7 +364,7 @@ def plot(cell, path):
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title("dac_array: 16 MIM units, dummy ring, switches left of each unit")
+    axes.set_title("dac_array: 16 MIM units, dummy ring, columns 2 and 4 mirrored")
     figure.tight_layout()
     figure.savefig(path)
 
