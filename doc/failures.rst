@@ -143,6 +143,11 @@ Whole circuit
   before it responds; the settled v1 stays within 0.19 V. Attempt 1: the DAC drivers turn the
   reference switches on through weak L 1 devices, so the bottom plates move in about 2 ns and
   OTA1 follows. ``settle`` now prints the kick against a 0.8 V step: 344 mV before, 138 mV after
-  at tt (122 to 142 mV over the corners), with settling 9.95 ns at tt and 14.1 ns at ss_hot
-  (8.84 and 12.0 ns before). Weaker devices (L 2 and L 4) gave 113 and 11 mV but 13.0 and
-  20.6 ns at tt.
+  at tt (122 to 142 mV over the corners, schematic array), with settling 9.95 ns at tt and
+  14.1 ns at ss_hot (8.84 and 12.0 ns before). Weaker devices (L 2 and L 4) gave 113 and 11 mV
+  but 13.0 and 20.6 ns at tt. The whole circuit then read swing1 0.238 V at tt and 0.226 V at
+  ss_hot (schematic array).
+- **Settling 19.2 ns at ss_hot on the drawn array with the L 1 drivers (settle_heavy 19.9 ns).**
+  The array's wiring adds about 14 fF to each driver's line, which the weak devices charge
+  slowly. The drivers now use L 0.5: settle 15.2 ns and kick 127 mV at ss_hot, 11.0 ns and
+  136 mV at tt, 12.5 and 8.7 ns at ss_cold and ff_hot, all on the extracted array.
