@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from decimation import RecordError, error_pct  # noqa: E402
 
-LEAD_IN = 64
+LEAD_IN = 32
 MEASURED = 256
 UNITS = 8
 COLUMNS = (["time", "clk_out", "rst_n", "code0", "code1", "code2", "code3", "input", "v1", "v2", "p2d"]

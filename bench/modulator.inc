@@ -1,5 +1,5 @@
-* 64 lead-in and 256 measured cycles, one sine period over the measured ones
-.param cycles=323
+* 32 lead-in and 256 measured cycles, one sine period over the measured ones
+.param cycles=291
 .include bench/whole.inc
 
 .control
@@ -12,7 +12,7 @@ let v2 = v(xdut.o2p) - v(xdut.o2n)
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt v(clk_out) v(rst_n) v(code0) v(code1) v(code2) v(code3) input v1 v2 v(xdut.p2d) v(xdut.hin0) v(xdut.hin1) v(xdut.hin2) v(xdut.hin3) v(xdut.hin4) v(xdut.hin5) v(xdut.hin6) v(xdut.hin7)
-let measure_start = reset_time + 64 * sample_period
+let measure_start = reset_time + 32 * sample_period
 meas tran supply_current avg i(vsupply) from=$&measure_start to=$&stop_time
 let idd_ma = -1000 * supply_current
 echo "idd_ma = $&idd_ma"

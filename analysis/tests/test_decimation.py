@@ -12,7 +12,7 @@ from decimation import RecordError, error_pct, sinc2  # noqa: E402
 from ideal_loop import modulate  # noqa: E402
 import modulator_post  # noqa: E402
 
-LEAD_IN = 64
+LEAD_IN = 32
 MEASURED = 256
 PERIOD = 50e-9
 
@@ -106,7 +106,7 @@ def test_waveform_aligned(tmp_path):
     assert result["dac_slips"] == 0
 
 
-@pytest.mark.parametrize("slips", [{100: 1}, {100: -1, 250: 1}, {5: -2, 300: 1, 301: -1}])
+@pytest.mark.parametrize("slips", [{100: 1}, {100: -1, 250: 1}, {5: -2, 280: 1, 281: -1}])
 def test_waveform_dac_slips(tmp_path, slips):
     path = tmp_path / "modulator.txt"
     write_waveform(path, waveform_codes(), sine_source(), slips=slips)
