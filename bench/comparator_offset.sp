@@ -16,11 +16,14 @@ save v(out4) v(outb4) v(sump) v(sumn) v(inp4) v(t4) v(t3) v(strobe) i(vcurrent)
 * TRIP POINT
 * Bisection on x with the previous decision low, then again over a narrow bracket with the
 * previous decision high. Values that outlive a tran are kept in variables, since each tran
-* opens a new plot. The odd maximum step keeps ngspice off the pulse corners.
+* opens a new plot. The odd maximum step keeps ngspice off the pulse corners. Eight steps over
+* 0.2 V and six over 40 mV leave each trip point within 0.39 and 0.31 mV at the input, 0.06 mV
+* at the latch against the 1.67 mV sigma limit. The decision is read at 86 ns, 11 ns after the
+* strobe rises and before it falls.
 set trips = ( )
 set low = 0
 set high = 0.2
-set steps = 12
+set steps = 8
 foreach first -0.2 0.2
   set iteration = 0
   while $iteration < $steps
@@ -29,8 +32,8 @@ foreach first -0.2 0.2
     alterparam xtrial = $&trial
     alterparam xfirst = $&before
     reset
-    tran 50p 100n 0 0.19n
-    meas tran decided find v(out4) at=99n
+    tran 50p 87n 0 0.49n
+    meas tran decided find v(out4) at=86n
     if decided gt 0.9
       set high = "$&trial"
     else
@@ -45,7 +48,7 @@ foreach first -0.2 0.2
   set trips = ( $trips "$&middle" )
   set low = "$&below"
   set high = "$&above"
-  set steps = 9
+  set steps = 6
 end
 
 * LATCH-REFERRED OFFSET
@@ -56,7 +59,7 @@ set trip = "$&trip"
 alterparam xtrial = $&trip
 alterparam xfirst = $&before
 reset
-tran 50p 100n 0 0.19n
+tran 50p 75n 0 0.49n
 meas tran latchp find v(sump) at=74.9n
 meas tran latchn find v(sumn) at=74.9n
 meas tran tapp find v(t4) at=74.9n
@@ -73,7 +76,7 @@ set gain = "$&gain"
 alterparam xtrial = 0.6
 alterparam xfirst = -0.6
 reset
-tran 10p 100n 0 30p
+tran 50p 75n 0 0.49n
 meas tran charge integ i(vcurrent) from=63n to=74.9n
 meas tran inpstart find v(inp4) at=63n
 meas tran inpend find v(inp4) at=74.9n
@@ -82,6 +85,7 @@ echo "cin_ff = $&cin"
 
 * DECISION TIME
 * 1 mV beyond the trip point at the latch, both signs; from the strobe edge to the output edge.
+* The steps at the latch's edges are set by the truncation error, not by the maximum step.
 set decision = 0
 foreach sign 1 -1
   let overdrive = $trip + $sign * 0.001 / $gain
@@ -89,8 +93,8 @@ foreach sign 1 -1
   alterparam xtrial = $&overdrive
   alterparam xfirst = $&before
   reset
-  tran 10p 100n 0 30p
-  meas tran decided find v(out4) at=99n
+  tran 10p 87n 0 0.49n
+  meas tran decided find v(out4) at=86n
   meas tran strobe_edge when v(strobe)=0.9 rise=2
   let delay = 100
   if $sign > 0

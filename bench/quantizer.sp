@@ -18,9 +18,10 @@ save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(sump) v(s
 * Cycle m strobes at 25 + 50m ns and its decisions are read at 50(m + 1) ns from the SR latches.
 * A comparator decides against the difference of its two reference gates as they are cut from the
 * matrix at the strobe, so its threshold moves with that difference divided by the summer's gain.
-* Alone: the rotation held in state 0, comparator k on threshold k. Five runs of two lead-in
-*   cycles and one cycle a comparator halve a +-128 mV window around each threshold to 8 mV, from
-*   the decisions (with one lead-in cycle the first comparator read 60 mV high at ss_cold). Every
+* Alone: the rotation held in state 0, comparator k on threshold k. Four runs of two lead-in
+*   cycles and one cycle a comparator halve a +-64 mV window around each threshold to 8 mV, from
+*   the decisions (with one lead-in cycle the first comparator read 60 mV high at ss_cold). A
+*   threshold outside the window fails the 50 mV row, as it would with its own figure. Every
 *   cycle also records the gate differences and the summing nodes at the strobe, for each
 *   comparator's gate difference alone and for the summer's gain.
 * Rotating: one run at speed from state 0, two lead-in cycles, then 32 cycles in a fixed-seed
@@ -31,8 +32,8 @@ save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(sump) v(s
 *   plus or minus 20 mV in turn; a wrong decision is a miss.
 setplot const
 set rndseed=1
-let alone_runs = 5
-let window = 0.128
+let alone_runs = 4
+let window = 0.064
 let alone_lead = 2
 let rotating_lead = 2
 let rotating_tests = 32
@@ -126,7 +127,7 @@ while run lt alone_runs
     let m = m + 1
   end
   alter @vx[pwl] = [ $&source ]
-  let stop_time = (cycles + 1) * 50n
+  let stop_time = cycles * 50n + 5n
   tran 50n $&stop_time
   let m = alone_lead
   while m lt cycles
@@ -254,7 +255,7 @@ while m lt cycles
   let m = m + 1
 end
 alter @vx[pwl] = [ $&source ]
-let stop_time = (cycles + 1) * 50n
+let stop_time = cycles * 50n + 5n
 tran 50n $&stop_time
 meas tran comparator_supply avg i(vsupplycomparators) from=100n to=$&stop_time
 meas tran reference_supply avg i(vrefp) from=100n to=$&stop_time

@@ -11,10 +11,12 @@ xclockp clock strobeb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as
 * While the latch decides, each reference gate floats on a capacitor equal to the summing node's
 * share for one gate, so that the kickback drops and attenuates both pairs alike. Between strobes
 * the gate follows its ladder tap.
+* Near 0.95 V at ss_cold only the pfet conducts: at 0.42 um (about 50 kohm into 0.25 pF) a gate
+* was still 10 mV at the latch short of a t0-to-t7 move at the next strobe, so the pfet is 1.68 um.
 xsamplepn refp strobeb refgatep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsamplepp refp strobe refgatep vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsamplepp refp strobe refgatep vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 nf=2 ad=0.24 as=0.49 pd=2.84 ps=4.52
 xsamplenn refn strobeb refgaten vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsamplenp refn strobe refgaten vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsamplenp refn strobe refgaten vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 nf=2 ad=0.24 as=0.49 pd=2.84 ps=4.52
 xholdp refgatep holdp sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
 xholdn refgaten holdn sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
 xsoftp holdp vss vss sky130_fd_pr__res_high_po w=0.69 l=4.19
