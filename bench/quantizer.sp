@@ -21,7 +21,8 @@ save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(sump) v(s
 * Alone: the rotation held in state 0, comparator k on threshold k. Four runs of two lead-in
 *   cycles and one cycle a comparator halve a +-64 mV window around each threshold to 8 mV, from
 *   the decisions (with one lead-in cycle the first comparator read 60 mV high at ss_cold). A
-*   threshold outside the window fails the 50 mV row, as it would with its own figure. Every
+*   threshold outside the window fails the 50 mV row, as it would with its own figure. The 8 mV
+*   bracket leaves each threshold within 4 mV at the input (0.6 mV at the latch). Every
 *   cycle also records the gate differences and the summing nodes at the strobe, for each
 *   comparator's gate difference alone and for the summer's gain.
 * Rotating: one run at speed from state 0, two lead-in cycles, then 32 cycles in a fixed-seed
