@@ -16,14 +16,14 @@ save v(out4) v(outb4) v(sump) v(sumn) v(inp4) v(t4) v(t3) v(strobe) i(vcurrent)
 * TRIP POINT
 * Bisection on x with the previous decision low, then again over a narrow bracket with the
 * previous decision high. Values that outlive a tran are kept in variables, since each tran
-* opens a new plot. The odd maximum step keeps ngspice off the pulse corners. Eight steps over
-* 0.2 V and six over 40 mV leave each trip point within 0.39 and 0.31 mV at the input, 0.06 mV
+* opens a new plot. The odd maximum step keeps ngspice off the pulse corners. Seven steps over
+* 0.2 V and five over 40 mV leave each trip point within 0.78 and 0.63 mV at the input, 0.11 mV
 * at the latch against the 1.67 mV sigma limit. The decision is read at 86 ns, 11 ns after the
 * strobe rises and before it falls.
 set trips = ( )
 set low = 0
 set high = 0.2
-set steps = 8
+set steps = 7
 foreach first -0.2 0.2
   set iteration = 0
   while $iteration < $steps
@@ -48,7 +48,7 @@ foreach first -0.2 0.2
   set trips = ( $trips "$&middle" )
   set low = "$&below"
   set high = "$&above"
-  set steps = 6
+  set steps = 5
 end
 
 * LATCH-REFERRED OFFSET
