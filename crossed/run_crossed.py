@@ -97,8 +97,9 @@ def write(config, corners, source, results, seconds, failed_runs):
            "We run the shortest bench of each block once at the corner crossings that the specification's",
            "ranges allow and the named corners leave out, outside CI: ``make crossed`` runs",
            "``crossed/run_crossed.py`` on ``crossed/shimra_crossed.toml`` (kind models, schematics with",
-           "estimated wire loads, nominal devices: no mismatch samples, fast mode). Pass or fail is signoff's status of",
-           "each run; the worst figure over the run's modes is shown. This file is written by the script.", "",
+           "estimated wire loads and the DAC array from its extracted layout, nominal devices: no mismatch",
+           "samples, fast mode). Pass or fail is signoff's status of each run; the worst figure over the",
+           "run's modes is shown. This file is written by the script.", "",
            "Corners:", ""]
     for corner in config["corner"]:
         out.append(f"- {corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C, "

@@ -4,8 +4,9 @@ Crossed corners
 We run the shortest bench of each block once at the corner crossings that the specification's
 ranges allow and the named corners leave out, outside CI: ``make crossed`` runs
 ``crossed/run_crossed.py`` on ``crossed/shimra_crossed.toml`` (kind models, schematics with
-estimated wire loads, nominal devices: no mismatch samples, fast mode). Pass or fail is signoff's status of
-each run; the worst figure over the run's modes is shown. This file is written by the script.
+estimated wire loads and the DAC array from its extracted layout, nominal devices: no mismatch
+samples, fast mode). Pass or fail is signoff's status of each run; the worst figure over the
+run's modes is shown. This file is written by the script.
 
 Corners:
 
@@ -20,12 +21,12 @@ Runs: ota_op (sf_cold, fs_cold, ss_cold_rclow, ff_hot_1v71, ff_hot_rchigh), phas
 =========================  ===========================  =====  =========  ==========  =============  ===========  =============
 Row                        Limit                        Unit   sf_cold    fs_cold     ss_cold_rclow  ff_hot_1v71  ff_hot_rchigh
 =========================  ===========================  =====  =========  ==========  =============  ===========  =============
-settle                     at most 20                   ns     10.048     9.9503      7.8126         7.1154       11.462       
-settle_step                at least 0.62, at most 0.66  V      0.63909    0.63923     0.63892        0.63849      0.63881      
-ota_headroom               at least 0.05                V      none FAIL  none FAIL   none FAIL      none FAIL    none FAIL    
-bias_headroom              at least 0.05                V      none FAIL  none FAIL   none FAIL      none FAIL    none FAIL    
-ota1_gain                  at least 60                  dB     none FAIL  none FAIL   none FAIL      none FAIL    none FAIL    
-ota2_gain                  at least 60                  dB     none FAIL  none FAIL   none FAIL      none FAIL    none FAIL    
+settle                     at most 20                   ns     12.011     12.068      9.7623         9.6643       13.184       
+settle_step                at least 0.62, at most 0.66  V      0.64927    0.64935     0.65228        0.65175      0.64892      
+ota_headroom               at least 0.05                V      0.10386    0.11254     0.057906       0.068178     0.052582     
+bias_headroom              at least 0.05                V      0.20265    0.28264     0.18947        0.19855      0.31269      
+ota1_gain                  at least 60                  dB     67.339     66.823      65.153         61.999       64.706       
+ota2_gain                  at least 60                  dB     67.339     66.823      65.153         61.999       64.706       
 phase_gaps                 at least 0.3                 ns     0.5458     0.5434      0.6299         0.5135       0.4231       
 phase_start                at least 1, at most 1        count  1          1           1              1            1            
 phase_edges                at most 0.5                  ns     0.39008    0.30372     0.38735        0.29781      0.26716      
@@ -33,41 +34,21 @@ phase_delay_p1             at least 0.3                 ns     0.6032     0.5594
 phase_delay_p2             at least 0.3                 ns     0.5976     0.5531      0.6517         0.552        0.4721       
 strobe_in_phase1           at least 0                   ns     0.2253     0.222       0.2807         0.1789       0.1572       
 clk_out_after_transfer     at least 0.3                 ns     0.9293     0.8082      0.9968         0.7284       0.606        
-quantizer_thresholds       at most 0.05                 V      -          -           none FAIL      -            0.034        
-switch_on_resistance       at most 1000                 ohm    174.99     202.21      223.01         257.84       221.85       
-switch_on_resistance_refp  at most 1000                 ohm    559.02     387.76      526.04         494.89       500.2        
-switch_on_resistance_refn  at most 1000                 ohm    299.17     373.07      389.38         372.8        289.44       
-switch_on_resistance_top   at most 150                  ohm    60.357     68.988      71.607         91.149       78.434       
+quantizer_thresholds       at most 0.05                 V      -          -           1 FAIL         -            0.031455     
+switch_on_resistance       at most 1000                 ohm    198.77     236.71      281.58         308.48       243.46       
+switch_on_resistance_refp  at most 1000                 ohm    586.05     406.32      555.51         515.62       521.43       
+switch_on_resistance_refn  at most 1000                 ohm    299.21     373.13      389.45         372.83       289.45       
+switch_on_resistance_top   at most 150                  ohm    61.715     72.01       74.862         86.376       74.87        
 switch_on_resistance_vcmi  at most 1000                 ohm    187.64     219.96      228.73         263.22       227.18       
-unit_tracking              at most 0.8                  mV     0.00021    0.00024542  0.00020161     0.00022159   0.00025754   
-input_reference_gap        at least 0.3                 ns     1.3672     1.1782      1.4547         1.1098       0.9376       
-bottom_plate_order         at least 0                   ns     0.7404     0.6577      0.7885         0.6036       0.5252       
+unit_tracking              at most 0.8                  mV     0.0002396  0.00028762  0.00025362     0.00026807   0.00028638   
+input_reference_gap        at least 0.3                 ns     1.2768     1.0569      1.3317         1.0027       0.8519       
+bottom_plate_order         at least 0                   ns     0.7509     0.6684      0.7905         0.6049       0.5421       
 =========================  ===========================  =====  =========  ==========  =============  ===========  =============
 
 Failures:
 
-- ota_headroom at sf_cold: no figure V against at least 0.05 (not measured); signoff: 1 of 1 runs gave no value: at sf_cold lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_sf_cold/spec/ota_op/sf_cold_lowpower_0/run.log
-- ota_headroom at fs_cold: no figure V against at least 0.05 (not measured); signoff: 1 of 1 runs gave no value: at fs_cold lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_fs_cold/spec/ota_op/fs_cold_lowpower_0/run.log
-- ota_headroom at ss_cold_rclow: no figure V against at least 0.05 (not measured); signoff: 1 of 1 runs gave no value: at ss_cold_rclow lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ss_cold_rclow/spec/ota_op/ss_cold_rclow_lowpower_0/run.log
-- ota_headroom at ff_hot_1v71: no figure V against at least 0.05 (not measured); signoff: 1 of 1 runs gave no value: at ff_hot_1v71 lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ff_hot_1v71/spec/ota_op/ff_hot_1v71_lowpower_0/run.log
-- ota_headroom at ff_hot_rchigh: no figure V against at least 0.05 (not measured); signoff: 1 of 1 runs gave no value: at ff_hot_rchigh lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ff_hot_rchigh/spec/ota_op/ff_hot_rchigh_lowpower_0/run.log
-- bias_headroom at sf_cold: no figure V against at least 0.05 (not measured); signoff: 1 of 1 runs gave no value: at sf_cold lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_sf_cold/spec/ota_op/sf_cold_lowpower_0/run.log
-- bias_headroom at fs_cold: no figure V against at least 0.05 (not measured); signoff: 1 of 1 runs gave no value: at fs_cold lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_fs_cold/spec/ota_op/fs_cold_lowpower_0/run.log
-- bias_headroom at ss_cold_rclow: no figure V against at least 0.05 (not measured); signoff: 1 of 1 runs gave no value: at ss_cold_rclow lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ss_cold_rclow/spec/ota_op/ss_cold_rclow_lowpower_0/run.log
-- bias_headroom at ff_hot_1v71: no figure V against at least 0.05 (not measured); signoff: 1 of 1 runs gave no value: at ff_hot_1v71 lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ff_hot_1v71/spec/ota_op/ff_hot_1v71_lowpower_0/run.log
-- bias_headroom at ff_hot_rchigh: no figure V against at least 0.05 (not measured); signoff: 1 of 1 runs gave no value: at ff_hot_rchigh lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ff_hot_rchigh/spec/ota_op/ff_hot_rchigh_lowpower_0/run.log
-- ota1_gain at sf_cold: no figure dB against at least 60 (not measured); signoff: 1 of 1 runs gave no value: at sf_cold lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_sf_cold/spec/ota_op/sf_cold_lowpower_0/run.log
-- ota1_gain at fs_cold: no figure dB against at least 60 (not measured); signoff: 1 of 1 runs gave no value: at fs_cold lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_fs_cold/spec/ota_op/fs_cold_lowpower_0/run.log
-- ota1_gain at ss_cold_rclow: no figure dB against at least 60 (not measured); signoff: 1 of 1 runs gave no value: at ss_cold_rclow lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ss_cold_rclow/spec/ota_op/ss_cold_rclow_lowpower_0/run.log
-- ota1_gain at ff_hot_1v71: no figure dB against at least 60 (not measured); signoff: 1 of 1 runs gave no value: at ff_hot_1v71 lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ff_hot_1v71/spec/ota_op/ff_hot_1v71_lowpower_0/run.log
-- ota1_gain at ff_hot_rchigh: no figure dB against at least 60 (not measured); signoff: 1 of 1 runs gave no value: at ff_hot_rchigh lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ff_hot_rchigh/spec/ota_op/ff_hot_rchigh_lowpower_0/run.log
-- ota2_gain at sf_cold: no figure dB against at least 60 (not measured); signoff: 1 of 1 runs gave no value: at sf_cold lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_sf_cold/spec/ota_op/sf_cold_lowpower_0/run.log
-- ota2_gain at fs_cold: no figure dB against at least 60 (not measured); signoff: 1 of 1 runs gave no value: at fs_cold lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_fs_cold/spec/ota_op/fs_cold_lowpower_0/run.log
-- ota2_gain at ss_cold_rclow: no figure dB against at least 60 (not measured); signoff: 1 of 1 runs gave no value: at ss_cold_rclow lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ss_cold_rclow/spec/ota_op/ss_cold_rclow_lowpower_0/run.log
-- ota2_gain at ff_hot_1v71: no figure dB against at least 60 (not measured); signoff: 1 of 1 runs gave no value: at ff_hot_1v71 lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ff_hot_1v71/spec/ota_op/ff_hot_1v71_lowpower_0/run.log
-- ota2_gain at ff_hot_rchigh: no figure dB against at least 60 (not measured); signoff: 1 of 1 runs gave no value: at ff_hot_rchigh lowpower=0, ngspice: Error: Noise simulation is not (yet) supported with 'option KLU'., noise simulation(s) aborted and 3 more; see build/crossed/ota_op_ff_hot_rchigh/spec/ota_op/ff_hot_rchigh_lowpower_0/run.log
-- quantizer_thresholds at ss_cold_rclow: no figure V against at most 0.05 (not measured); signoff: 1 of 1 runs gave no value: at ss_cold_rclow, ngspice: Error: RHS "first_0" invalid, Error: RHS "last_0" invalid and 6 more; see build/crossed/quantizer_ss_cold_rclow/spec/quantizer/ss_cold_rclow/run.log
+- quantizer_thresholds at ss_cold_rclow: 1 V against at most 0.05 (missed on the schematic); signoff: 1 V (at most 0.05) at ss_cold_rclow
 
-CPU minutes per bench, over its corners: ota_op 0.2, phase_gaps 2.4, switches 14.0, settle 6.0, quantizer 15.3.
+CPU minutes per bench, over its corners: ota_op 0.2, phase_gaps 1.5, switches 13.8, settle 4.7, quantizer 13.3.
 
-CPU time of the runs: 37.9 minutes (user and system, signoff and ngspice).
+CPU time of the runs: 33.5 minutes (user and system, signoff and ngspice).
