@@ -48,7 +48,7 @@ modulator: cosim layout
 # doc/modulator_tt.png is written here from the record that `make modulator` leaves
 RECORD := $(BUILD)/signoff/shimra.sim.modulator/spec/modulator/tt/modulator.txt
 plot:
-	$(PYTHON) analysis/plot_modulator.py $(RECORD) doc/modulator_tt.png "modulator, fast mode, -6 dBFS, tt, schematic (whole-tt)"
+	$(PYTHON) analysis/plot_modulator.py $(RECORD) doc/modulator_tt.png "modulator, fast mode, -6 dBFS, tt, extracted DAC array"
 
 # CROSSED CORNERS
 # Outside CI: the shortest bench of each block at the crossed corners, table in doc/crossed_corners.rst
