@@ -104,6 +104,20 @@ DAC array layout
   around both, each boosted line between static ones, and gate tracks ending above the last
   unit: 61.5 and 64.6 fF, of which 20.5 fF is between gatep and gaten, which switch together.
 
+- **v1 0.10 to 0.17 mV off zero after reset on the first drawn array (reset_release, every
+  corner, both modes alike; 0.0005 mV on the schematic).** A static offset from clock
+  feedthrough: the top plates ran on different layers, and p2, the gate lines and the inputs
+  coupled differently to the two sides (up to 4.4 fF apart). The p and n columns are now mirror
+  images, every coupling to a top plate or summing node within 0.05 fF: 0.0002 to 0.0016 mV. The
+  array grew from 12,909 to 16,179 um^2.
+- **Thresholds 0.104 V off at ss_cold with rotation (quantizer).** Near 0.95 V only the
+  comparator's 0.42 um reference sampling pfet conducted (about 50 kohm into 0.25 pF), so a gate
+  was 10 mV at the latch short of a t0-to-t7 move at the next strobe. The pfet is now 1.68 um:
+  0.024 V at ss_cold, 0.007 V at tt, and the same offsets on the same seeds.
+- **Quantizer thresholds 9 to 20% outward at ss, -40 C, resistors and capacitors low (crossed
+  corners; not fixed).** The outer two fall outside their search windows. Not the reference
+  settling, which the wider sampling pfet fixed. Listed in ``signoff/pending``.
+
 Benches
 -------
 
@@ -111,9 +125,24 @@ Benches
   sets ``.options sparse`` itself.
 - **reset_release figures under 0.1 mV were refused as lacking a unit prefix.** The bench lists
   them in ``as_printed``.
+- **comparator_offset took about 12 CPU minutes a sample, quantizer 8 to 10 a corner.** 21
+  bisection steps resolved 7 uV at the latch, with transients at a 30 ps maximum step. Now 12
+  steps (about 0.1 mV at the latch against the 1.67 mV row), a 0.49 ns maximum step and shorter
+  transients: about 2.5 and 5 minutes.
+- **Whole-circuit runs took about 50 CPU minutes (fast) and 68 (low power) with the rotation
+  and the drawn array.** Those decks now set reltol 2e-3 (at tt: err_pct 0.227% against 0.263%,
+  the same supply current, 22% less CPU) and take 32 lead-in cycles instead of 64, since reset
+  now leaves both integrators at zero.
 
 Whole circuit
 -------------
+
+- **Swings over 0.3 V with dither on and two mismatch samples (modulator_dither, ss_hot; not
+  fixed).** swing2 0.357 and 0.397 V, swing1 0.291 and 0.309 V (before the final driver and
+  comparator changes). The rotated comparator offsets and the dither add to the quantization
+  error that both integrators carry, as design review R13 foresaw. Its fix, the coefficient set
+  c1 = 0.7, c2 = 1.79, a1 = 2.86, a2 = 0.8, changes int_caps, the summer and the ladder, and is
+  not built yet. Listed in ``signoff/pending``.
 
 - **First whole run at tt stopped by its 45-minute time-out.** One fast-mode run takes 50
   minutes of CPU on the schematic (about 6 s a sampling cycle, 450 time points a cycle). The

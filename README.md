@@ -4,12 +4,15 @@ Shimra is a second-order, nine-level switched-capacitor delta-sigma modulator fo
 general-purpose ADC of a SKY130 microcontroller. It samples at 20 MHz with an oversampling ratio
 of 16 in fast mode (625 kHz band), and at 5 MHz with OSR 32 in low-power mode, selected by a
 static pin. Full scale is 0.8 V differential peak. Data weighted averaging (DWA) on an eight-unit
-MIM feedback DAC shapes the unit mismatch out of band, so the multibit DAC stays linear.
+MIM feedback DAC shapes the unit mismatch out of band, so the multibit DAC stays linear. The
+eight comparators are rotated at random over the quantizer's thresholds every cycle, so that
+their offsets become shaped noise instead of a static nonlinearity.
 
 Every analog block is a hand-written SPICE subcircuit of kit devices in `spice/`, sized from
 gm/ID tables (`tables/gmid/`, written by `analysis/gmid.py`). The DWA logic is SystemVerilog
 (`rtl/dwa.sv`) and runs inside the transistor simulation through ngspice's d_cosim with
-Verilator.
+Verilator. The DAC array is drawn by `layout/dac_array.py` and simulated from its extracted
+netlist in every bench that holds it.
 
 ## Block diagram
 
@@ -25,10 +28,10 @@ Verilator.
    |                         ^ select            +--------------------------------------+
    +------------------------------------------------->|  sump/sumn
                              |                        v
-                      +-------------+  level  +------------------+   +--------+
-       code[3:0] <----| DWA logic   |<--------| 8 comparators    |<--| ladder |
-                      | (d_cosim)   |         +------------------+   +--------+
-                      +-------------+
+                      +-------------+  level  +---------------+   +----------+   +--------+
+       code[3:0] <----| DWA logic   |<--------| 8 comparators |<--| rotation |<--| ladder |
+                      | (d_cosim)   |         +---------------+   +----------+   +--------+
+                      +-------------+------------------------------------^ rotation[7:0]
    clk --> phase_gen: p1, p1d, p2, p2d, strobe, clk_out, rst          bias: vcmi and OTA bias
 ```
 
@@ -38,102 +41,107 @@ a2 = 0.625. The ports, levels and phases are in [doc/blocks.rst](doc/blocks.rst)
 
 ## Results
 
-Every figure is from ngspice on the schematic (kit devices with junction areas and estimated wire
-loads; nothing is drawn or extracted yet), and names its run:
+Every figure is from ngspice with kit devices, junction areas and estimated wire loads, and the
+DAC array from its extracted layout wherever a bench holds it (settle, reset_release, startup and
+the whole-circuit runs); the other blocks are schematics. No model exists yet, so no SNDR or SFDR
+is claimed. Each figure names its run:
 
-- **whole-tt**: `signoff sim signoff/shimra.toml modulator --corner tt` (and `modulator_lp`,
-  `modulator_late`), 2026-12-20.
-- **whole-corners**: the same `modulator` bench at ss_cold, ss_hot and ff_hot, 2026-12-20.
-- **blocks**: `signoff run` of this configuration without its three whole-circuit benches, every
-  corner, 2026-12-20.
+- **ci**: `.ci/run` on a clean clone of main (59884f6, 2026-12-20) with an empty HOME, which runs
+  `signoff run` on `signoff/dac_array.toml` and `signoff/shimra.toml` at every corner.
+- **otacorners**: `signoff sim signoff/shimra.toml ota_op --corner ss_cold,ss_hot,ff_hot` with
+  eight samples, for the headroom rows added after the ci run.
+- **crossed**: `make crossed` (doc/crossed_corners.rst).
 
 ![Decimated output against the input, and both integrators, fast mode at tt](doc/modulator_tt.png)
 
-`doc/modulator_tt.png` is written by `analysis/plot_modulator.py` (`make plot`) from the whole-tt
-record.
+`doc/modulator_tt.png` is written by `analysis/plot_modulator.py` from the tt record of the ci run.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| err_pct, fast mode (`function`) | at most 1% | 0.166% | tt | whole-tt |
-| err_pct, fast mode, every corner (`function_corners`) | at most 1% | 0.208% (ff_hot); 0.126% to 0.208% | every corner | whole-tt, whole-corners |
-| err_pct, low-power mode (`function_lowpower`) | at most 1% | **3.11%, not met** | tt | whole-tt |
-| err_pct, rst_n one clock later (`function_late`) | at most 1%, within 0.05% of `function` | **1.38%, not met** | tt | whole-tt |
-| supply current, fast mode (`idd_fast`) | at most 3.2 mA | 1.34 mA (1.26 to 1.42 mA over corners) | tt | whole-tt, whole-corners |
-| supply current, low-power mode (`idd_lowpower`) | at most 1.0 mA | 0.351 mA | tt | whole-tt |
-| v1 swing, peak of the waveform (`swing1`) | at most 0.3 V | **0.364 V at ss_hot, not met**; 0.279 to 0.291 V elsewhere | every corner | whole-tt, whole-corners |
-| v2 swing, peak of the waveform (`swing2`) | at most 0.3 V | 0.266 V (ss_hot) | every corner | whole-tt, whole-corners |
-| OTA1 settling to 0.1% (`settle`) | at most 20 ns | 8.84 ns (tt), 11.98 ns (ss_hot) | every corner | blocks |
-| v1 step for the 0.8 V transfer (`settle_step`) | 0.62 to 0.66 V | 0.638 to 0.639 V | every corner | blocks |
-| phase margin, OTA1 / OTA2 | at least 60 deg | 71.9 / 69.2 deg | worst corner and mode | blocks |
-| CMFB phase margin, OTA1 / OTA2 | at least 45 deg | 87.5 / 82.5 deg | worst corner and mode | blocks |
-| start-up after the supply ramp (`startup`) | at most 32 cycles | 3 (fast), 13 (low power) at tt; 14 worst | every corner, both modes | blocks |
-| OTA headroom, least Vds - Vdsat | at least 0.05 V | 0.091 V | tt, 8 samples | blocks |
-| OTA DC gain | at least 60 dB | 62.7 dB | ff_hot | blocks |
-| quantizer thresholds, worst error at the summer input | at most 0.05 V | 0.006 V (tt), 0.014 V (ss_hot) | every corner | blocks |
-| comparator offset, sigma | at most 1.67 mV | **3.38 mV, not met** | tt, 16 samples | blocks |
-| DAC input switch on-resistance | at most 1 kohm | 325 ohm | ss_hot | blocks |
-| least phase gap, both edges | at least 0.3 ns | 0.42 ns | ff_hot | blocks |
-| DWA bench | 0 failures over at least 65536 codes | 0 of 65810 | RTL | blocks |
+| err_pct, fast mode (`function`, `function_corners`) | at most 1% | 0.195% at tt; 0.131% to 0.209% | every corner | ci |
+| err_pct, low-power mode (`function_lowpower`) | at most 1% | 0.105% | tt | ci |
+| err_pct, rst_n one clock later (`function_late`, goal `reset_shift_pct` 0.05%) | at most 1% | LATE_PLACEHOLDER | tt | ci |
+| DAC against code (`dac_slips`, all whole-circuit benches) | 0 | 0 in every run | every run | ci |
+| supply current, fast mode (`idd_fast`) | at most 3.2 mA | 1.356 mA (1.272 to 1.437 mA over corners) | tt | ci |
+| supply current, low-power mode (`idd_lowpower`) | at most 1.0 mA | 0.355 mA | tt | ci |
+| v1 swing, peak (`swing1`) | at most 0.3 V | 0.238 V (ss_cold); 0.187 to 0.238 V | every corner | ci |
+| v2 swing, peak (`swing2`) | at most 0.3 V | 0.288 V (ss_cold); 0.226 to 0.288 V | every corner | ci |
+| dither on, two mismatch samples (`function_dither`, `swing1_dither`, `swing2_dither`) | 1%, 0.3 V, 0.3 V | DITHER_PLACEHOLDER | ss_hot | ci |
+| OTA1 settling to 0.1%, extracted array (`settle`) | at most 20 ns | 15.2 ns (ss_hot); 8.7 to 15.2 ns | every corner | ci |
+| same with 10% more load (`settle_heavy`) | at most 20 ns | 16.0 ns (ss_hot) | every corner | ci |
+| v1 step for the 0.8 V transfer (`settle_step`) | 0.62 to 0.66 V | 0.649 to 0.652 V | every corner | ci |
+| v1 kick against that step | none | 120 to 146 mV (344 mV before the driver change) | every corner | ci |
+| v1 and v2 at the end of the first phase 1 after reset (`v1_release`, `v2_release`) | at most 0.1 mV | at most 0.0016 mV | every corner, both modes | ci |
+| phase margin, OTA1 / OTA2 (`pm_ota1`, `pm_ota2`) | at least 60 deg | 71.9 / 69.2 deg | worst corner and mode | ci |
+| CMFB phase margin, OTA1 / OTA2 (`pm_cmfb1`, `pm_cmfb2`) | at least 45 deg | 87.5 / 82.5 deg | worst corner and mode | ci |
+| start-up after the supply ramp (`startup`) | at most 32 cycles | 4 (fast), 12 (low power) at tt; 13 worst | every corner, both modes | ci |
+| OTA headroom, least Vds - Vdsat, eight samples | at least 0.05 V | 0.063 V (ss_hot) | every corner, both modes | ci, otacorners |
+| OTA DC gain | at least 60 dB | 62.7 dB | ff_hot | ci |
+| quantizer thresholds, every rotation state at speed (`quantizer_thresholds`) | at most 0.05 V | 0.007 V (tt), 0.036 V (ff_hot) | every corner | ci |
+| rotation error, two mismatch samples (`rotation_error`) | at most 20 mV | 9.1 mV | tt | ci |
+| comparator offset, sigma of 16 samples (`comparator_offset`) | at most 1.67 mV | **3.9 mV, not met** (best 3.38 mV) | tt | ci |
+| logic through d_cosim alone (`cosim_slips`) | 0 of at least 400 cycles | 0 of 1000 | logic | ci |
+| DWA bench | 0 failures over at least 65536 codes | 0 of 65810 | RTL | ci |
+| DAC array: DRC (KLayout, Magic), LVS, unit match | 0, match, at most 0.1% | 0, match, 0.0006% | tt, ss_hot, ff_cold | ci |
 
-The `quantizer` and `comparator_offset` benches still drive the summer from ideal pulse
-sources through 50 ohm and from a behavioural stand-in for the bootstrapped gate, not from
-`phase_gen` and `bootstrap`; their figures are of the quantizer under those clocks. The
-whole-circuit runs use the real blocks. Driving both benches from the real blocks, through one
-shared include (the two decks now repeat their supplies, clocks and loads), is still to do.
+The swing figure is the peak of the whole waveform over the 256 measured cycles, edges included.
+The DAC drivers now turn the reference switches on slowly, so OTA1 follows the transfer and the
+kick at the start of phase 2 no longer sets the peak (0.364 V at ss_hot before).
 
-Other figures at tt (whole-tt and blocks): summer gain 0.143 from x to the latch inputs,
-comparator input 85 fF and decision 1.2 ns for 1 mV, eight comparators 148 uA at 20 MHz, ladder
-40 uA.
+With dither on and mismatch, the swings pass 0.3 V (listed in `signoff/pending`): the rotated
+comparator offsets and the dither add to the quantization error that both integrators carry.
+The coefficient set c1 = 0.7, c2 = 1.79, a1 = 2.86, a2 = 0.8 keeps the noise transfer and takes
+that headroom; it is not built yet.
 
-Low-power mode and the late-reset run miss the 1% row for one cause, listed in
-`signoff/pending`: in about 1% of cycles the DAC feeds back one level more or less than the code
-that the logic registers for the same cycle (3 of the 256 measured cycles in `modulator_lp` and
-in `modulator_late`, none in `modulator` at any corner), which the noise shaping does not remove. We read this
-from the recorded codes and the v1 steps. A rerun of `modulator_late` to its first slip, with the
-logic nets saved, shows the cause in the simulation of the logic, not in the circuit: comparators
-6, 5 and 4 fell 0.03 and 0.11 ns apart, the logic moved the count from 7 to 4, and d_cosim
-delivered the changes of select7 and select6 but never the fall of select0, so phase 2 drove five
-units while the register took 4. Four hundred random cycles of the logic alone, with changes
-staggered by up to 1 ns and glitches on unchanged bits, gave no slip, so the loss needs changes
-closer together than these. The fix is the next step; until then the fast-mode figures stand on
-runs without a slip, not on a logic simulation known to be sound.
+The crossed corners hold everything but the quantizer at ss, 1.71 V, -40 C with resistors and
+capacitors low, where the thresholds sit 9 to 20% outward; its cause is not found yet.
 
-Not built yet, and listed in `signoff/pending`: the real-number model (SNDR, SFDR and the
-agreement figure), the layout and extraction of the DAC array, the OpenROAD flow and reset test
-of the DWA logic. Until the model exists, no SNDR or SFDR figure is claimed.
+## Layout
 
-The swing figure is the peak of the whole waveform over the 256 measured cycles, transients at
-the phase edges included, so the kick at the start of phase 2 sets it: 0.364 V at ss_hot, where
-the settled v1 stays within 0.19 V. At tt the v1 peak (0.291 V) is a kick 2 ns into phase 2; from 5 ns
-after the clk_out edge that starts phase 2 to the end of the cycle, v1 stays within 0.18 V and v2
-within 0.21 V (whole-tt, read from the waveforms).
+![DAC array](doc/dac_array.png)
 
-CPU time of one run at tt, one thread, with four other ngspice runs on the machine: `modulator`
-50.5 minutes, `modulator_lp` 57.8 minutes (user time as `time` printed it).
+`layout/dac_array.py` draws the sixteen units in a common-centroid 6 x 6 grid with a ring of
+tied dummies, each unit's switches beside it, and the p and n columns as mirror images, so that
+every coupling to the phase lines, the gate lines and the top plates is the same on both sides
+(p/n differences under 0.05 fF on the top plates and summing nodes, extracted). The array is
+184.9 x 87.5 um, 16,179 um^2 (bounding box of the GDS); the rest of the circuit is not drawn.
+
+## Simulation time
+
+CPU_PLACEHOLDER
 
 ## Use
 
 Two commands do all the set-up on a fresh machine:
 
-- `make` builds the gm/ID tables, the d_cosim library and the logic bench, then runs the whole
-  modulator at tt and prints its figures.
-- `make test` is what CI runs: the logic and the measurement tests, then
-  `signoff run signoff/shimra.toml`.
+- `make` installs the Python packages (`requirements.txt`), builds the gm/ID tables, the d_cosim
+  library, the logic bench and the array's GDS, then runs the whole modulator at tt. The builds
+  take about a minute; the modulator prints its figures only when it ends, after about 40 CPU
+  minutes here (up to two hours on a machine three times slower, within its 120-minute time-out).
+- `make test` is what CI runs: the packages, the builds, the logic and measurement tests, then
+  `signoff run` on every configuration in `signoff/` (`dac_array.toml`, then `shimra.toml`).
+
+Other targets: `make layout` (GDS under `build/layout/` and `doc/dac_array.png`), `make plot`
+(`doc/modulator_tt.png` from the record of `make modulator`), `make crossed` (the crossed
+corners, outside CI, about 40 CPU minutes, table in `doc/crossed_corners.rst`).
 
 The project needs `signoff`, the sign-off command installed on this machine. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, which lists every row, block and planted fault not yet built or met,
-with its reason. CI also needs ngspice 45 (with d_cosim and vlnggen), Icarus Verilog and
-Verilator, which the machine provides, and installs numpy, pytest and matplotlib.
+with its reason. CI also needs ngspice 45 (with d_cosim and vlnggen), Icarus Verilog, Verilator,
+Magic, netgen and KLayout, which the machine provides, and installs numpy, pytest, matplotlib
+and gdstk.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block, and `shimra.spice`, the top level with the estimated wire loads |
+| `spice/` | one subcircuit a block; `shimra.spice`, the top level with the estimated wire loads; `dwa_logic.spice`, the logic's bridges, d_cosim and buffers |
 | `bench/` | ngspice decks of every bench |
-| `rtl/`, `tb/` | DWA logic, its d_cosim wrapper, and its self-checking bench |
-| `analysis/` | err_pct measurement, start-up figure, gm/ID generator, ideal-loop study, tests |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `rtl/`, `tb/` | DWA logic with the rotation pointer, its d_cosim wrapper, and its self-checking bench |
+| `layout/` | the gdstk script that draws the DAC array |
+| `analysis/` | err_pct and DAC-slip measurement, logic-only d_cosim bench, start-up figure, gm/ID generator, ideal-loop study, tests |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `crossed/` | the crossed-corner configuration and its script, run outside CI |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
-| `doc/` | ports, design review, design failures |
+| `doc/` | ports, design review, design failures, crossed corners, plots |
