@@ -138,8 +138,8 @@ Whole circuit
 -------------
 
 - **Swings over 0.3 V with dither on and two mismatch samples (modulator_dither, ss_hot; not
-  fixed).** swing2 0.357 and 0.397 V, swing1 0.291 and 0.309 V (before the final driver and
-  comparator changes). The rotated comparator offsets and the dither add to the quantization
+  fixed).** swing2 0.340 and 0.364 V, swing1 0.268 and 0.369 V on the final circuit (0.357 and
+  0.397, 0.291 and 0.309 V before the last driver and comparator changes). The rotated comparator offsets and the dither add to the quantization
   error that both integrators carry, as design review R13 foresaw. Its fix, the coefficient set
   c1 = 0.7, c2 = 1.79, a1 = 2.86, a2 = 0.8, changes int_caps, the summer and the ladder, and is
   not built yet. Listed in ``signoff/pending``.

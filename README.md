@@ -60,13 +60,13 @@ is claimed. Each figure names its run:
 |---|---|---|---|---|
 | err_pct, fast mode (`function`, `function_corners`) | at most 1% | 0.195% at tt; 0.131% to 0.209% | every corner | ci |
 | err_pct, low-power mode (`function_lowpower`) | at most 1% | 0.105% | tt | ci |
-| err_pct, rst_n one clock later (`function_late`, goal `reset_shift_pct` 0.05%) | at most 1% | LATE_PLACEHOLDER | tt | ci |
+| err_pct, rst_n one clock later (`function_late`, goal `reset_shift_pct` 0.05%) | at most 1% | 0.179%, 0.017% from `function` | tt | ci |
 | DAC against code (`dac_slips`, all whole-circuit benches) | 0 | 0 in every run | every run | ci |
 | supply current, fast mode (`idd_fast`) | at most 3.2 mA | 1.356 mA (1.272 to 1.437 mA over corners) | tt | ci |
 | supply current, low-power mode (`idd_lowpower`) | at most 1.0 mA | 0.355 mA | tt | ci |
 | v1 swing, peak (`swing1`) | at most 0.3 V | 0.238 V (ss_cold); 0.187 to 0.238 V | every corner | ci |
 | v2 swing, peak (`swing2`) | at most 0.3 V | 0.288 V (ss_cold); 0.226 to 0.288 V | every corner | ci |
-| dither on, two mismatch samples (`function_dither`, `swing1_dither`, `swing2_dither`) | 1%, 0.3 V, 0.3 V | DITHER_PLACEHOLDER | ss_hot | ci |
+| dither on, two mismatch samples (`function_dither`, `swing1_dither`, `swing2_dither`) | 1%, 0.3 V, 0.3 V | err_pct 0.365% and 0.486%; **swing1 0.268 and 0.369 V, swing2 0.340 and 0.364 V, not met** | ss_hot | ci |
 | OTA1 settling to 0.1%, extracted array (`settle`) | at most 20 ns | 15.2 ns (ss_hot); 8.7 to 15.2 ns | every corner | ci |
 | same with 10% more load (`settle_heavy`) | at most 20 ns | 16.0 ns (ss_hot) | every corner | ci |
 | v1 step for the 0.8 V transfer (`settle_step`) | 0.62 to 0.66 V | 0.649 to 0.652 V | every corner | ci |
@@ -108,7 +108,12 @@ every coupling to the phase lines, the gate lines and the top plates is the same
 
 ## Simulation time
 
-CPU_PLACEHOLDER
+CPU time of one run, one thread, with seven other runs on the machine (ci, read with `ps` near
+each run's end): `modulator` about 39 minutes at each corner, `modulator_lp` about 47,
+`modulator_late` and `modulator_dither` about 35 each. The benches allow 120 minutes
+(180 for `modulator_lp`, 60 for `startup`, whose low-power run takes about 15). The whole ci run
+took CIWALL_PLACEHOLDER of wall time on 8 cores, above the 40 minutes aimed at: nine
+whole-circuit runs set it.
 
 ## Use
 
