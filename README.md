@@ -47,7 +47,11 @@ the whole-circuit runs); the other blocks are schematics. No model exists yet, s
 is claimed. Each figure names its run:
 
 - **ci**: `.ci/run` on a clean clone of main (59884f6, 2026-12-20) with an empty HOME, which runs
-  `signoff run` on `signoff/dac_array.toml` and `signoff/shimra.toml` at every corner.
+  `signoff run` on `signoff/dac_array.toml` (SIGNOFF PASS) and `signoff/shimra.toml` at every
+  corner. The latter ended SIGNOFF FAIL on one item: the planted fault `unbootstrapped_switch`
+  still patches the array's schematic, which the benches no longer simulate, and its run stopped
+  at the start instead of failing its row. It now stands in `signoff/pending`; every other item
+  that failed was already there.
 - **otacorners**: `signoff sim signoff/shimra.toml ota_op --corner ss_cold,ss_hot,ff_hot` with
   eight samples, for the headroom rows added after the ci run.
 - **crossed**: `make crossed` (doc/crossed_corners.rst).
@@ -112,7 +116,7 @@ CPU time of one run, one thread, with seven other runs on the machine (ci, read 
 each run's end): `modulator` about 39 minutes at each corner, `modulator_lp` about 47,
 `modulator_late` and `modulator_dither` about 35 each. The benches allow 120 minutes
 (180 for `modulator_lp`, 60 for `startup`, whose low-power run takes about 15). The whole ci run
-took CIWALL_PLACEHOLDER of wall time on 8 cores, above the 40 minutes aimed at: nine
+took 1 h 35 min of wall time on 8 cores, above the 40 minutes aimed at: nine
 whole-circuit runs set it.
 
 ## Use
