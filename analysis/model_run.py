@@ -1,0 +1,92 @@
+"""Runs model/shimra_model.sv over an input record with the block figures of a corner and sample."""
+import os
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "model" / "Vshimra_run"
+SENTINEL = 271828.0
+FULL_SCALE = 0.8
+UNITS = 8
+
+# sampling period and phase 2 less both non-overlap gaps, fast and low-power mode
+PERIOD = {"fast": 50e-9, "lowpower": 200e-9}
+GAPS = 2e-9
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def ideal():
+    """Block figures of the ideal loop: every error off, nominal capacitors."""
+    ota = {"dc_gain": 1e9, "loop_ugb_hz": 1e12, "slew_v_per_s": 1e15, "out_max_v": 10.0,
+           "noise_v2_per_hz": 0.0, "noise_rms_v": 0.0}
+    return {
+        "ota1": {"fast": ota, "lowpower": ota}, "ota2": {"fast": ota, "lowpower": ota},
+        "summer_weights": [1.0, 2.5, 0.625], "dither_weight": 0.025,
+        "threshold_error_v": [0.0] * UNITS,
+        "unit_cap_f": {"p": [125e-15] * UNITS, "n": [125e-15] * UNITS},
+        "c_int1_f": 1.25e-12, "c_s2_f": 0.5e-12, "c_int2_f": 0.25e-12, "ktc_rms_v": 0.0,
+    }
+
+
+def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors=True, seed=1, cycles=0):
+    """The runner's parameter list, in the order that model/shimra_run.sv reads it."""
+    if mode not in PERIOD:
+        raise ModelError(f"mode must be fast or lowpower, not {mode}")
+    try:
+        ota1 = figures["ota1"][mode]
+        ota2 = figures["ota2"][mode]
+        caps = [(p + n) / 2 for p, n in zip(figures["unit_cap_f"]["p"], figures["unit_cap_f"]["n"], strict=True)]
+        errors_v = list(figures["threshold_error_v"])
+        values = [PERIOD[mode] / 2 - GAPS]
+        for ota in (ota1, ota2):
+            values += [ota["dc_gain"], ota["loop_ugb_hz"], ota["slew_v_per_s"], ota["out_max_v"], ota["noise_rms_v"]]
+        values += [figures["ktc_rms_v"]] + caps
+        values += [figures["c_int1_f"], figures["c_s2_f"], figures["c_int2_f"]]
+        values += [figures["summer_weights"][1], figures["summer_weights"][2], figures["dither_weight"]]
+        values += errors_v
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"block figures incomplete: {error!r}") from error
+    if len(caps) != UNITS or len(errors_v) != UNITS:
+        raise ModelError("block figures need eight unit capacitors a side and eight threshold errors")
+    values += [float(dwa), float(dither), float(rotate), float(errors), float(errors), float(seed), float(cycles)]
+    if not all(np.isfinite(values)):
+        raise ModelError("a block figure is not a number")
+    return values
+
+
+def run(figures, inputs, folder, **options):
+    """Codes (y[n], the decision on inputs[n]), v1 and v2 of every cycle."""
+    if not BINARY.exists():
+        raise ModelError(f"{BINARY} is missing: run make model")
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.ndim != 1 or len(inputs) == 0 or not np.all(np.isfinite(inputs)):
+        raise ModelError("the input record must be a non-empty sequence of numbers")
+    values = parameters(figures, cycles=len(inputs), **options)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=folder) as work:
+        work = Path(work)
+        (work / "parameters.txt").write_text("".join(f"{value:.12g}\n" for value in values + [SENTINEL]))
+        np.savetxt(work / "input.txt", inputs, fmt="%.9e")
+        command = [str(BINARY), f"+params={work / 'parameters.txt'}", f"+input={work / 'input.txt'}",
+                   f"+output={work / 'output.txt'}"]
+        result = subprocess.run(command, capture_output=True, text=True, cwd=work,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+        if result.returncode != 0:
+            raise ModelError(f"model failed: {result.stdout[-500:]} {result.stderr[-500:]}")
+        output = np.loadtxt(work / "output.txt", ndmin=2)
+    if output.shape != (len(inputs), 3):
+        raise ModelError(f"model wrote {output.shape[0]} cycles, {len(inputs)} expected")
+    return {"codes": output[:, 0].astype(int), "v1": output[:, 1], "v2": output[:, 2]}
+
+
+def sine(cycles, amplitude, tone_bin, record=None):
+    """A coherent sine of tone_bin periods over record cycles (default: cycles)."""
+    record = record or cycles
+    return amplitude * np.sin(2 * np.pi * tone_bin * np.arange(cycles) / record)

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Whole modulator on transistors, then the model on the same input samples.
+
+usage: modulator_bench.py DECK
+
+Runs DECK (bench/modulator.sp) in ngspice with the corner's header and cells, prints the figures
+of analysis/modulator_post.py and idd_ma, then simulates the block figures at the same corner and
+sample, runs the model on the input as sampled at the recorded clk_out edges and prints agree_pct:
+the worst difference of the sinc-squared, decimate-by-16 outputs, in % of full scale, over the
+measured cycles.
+"""
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import block_figures  # noqa: E402
+import model_run  # noqa: E402
+from decimation import RecordError, sinc2, STEP, FULL_SCALE  # noqa: E402
+from modulator_post import LEAD_IN, MEASURED, figures, read_record, falling_edges, read_codes  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+INIT = ["set num_threads=1", "set xtrtol=7"]
+FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def simulate(deck, folder, header, netlist):
+    """ngspice on the deck's own lines, after the header and the cells that signoff wrote."""
+    lines = Path(deck).read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    run = folder / "run.sp"
+    run.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + [".end", ""]))
+    # ngspice reads .spiceinit from its working folder; the deck's includes are relative to the root
+    (folder / ".spiceinit").write_text("\n".join(INIT + [f"setcs sourcepath = ( $sourcepath {ROOT} )", ""]))
+    result = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+    failure = FAILURES.search(log)
+    if result.returncode != 0 or failure:
+        found = failure.group(0) if failure else f"exit {result.returncode}"
+        raise BenchError(f"ngspice failed on {deck} ({found}); see {folder / 'run.log'}")
+    current = re.findall(r"^idd_ma\s*=\s*(\S+)", log, re.MULTILINE)
+    if len(current) != 1:
+        raise BenchError(f"{folder / 'run.log'}: one idd_ma expected, found {len(current)}")
+    return float(current[0])
+
+
+def agreement(record, vdd, model_codes):
+    """agree_pct: model codes (model_codes[k] answers inputs[k]) against the circuit's (codes[k + 1])."""
+    levels_circuit = (record["codes"][LEAD_IN + 1:LEAD_IN + MEASURED + 1] - 4) * STEP
+    levels_model = (model_codes[LEAD_IN:LEAD_IN + MEASURED] - 4) * STEP
+    if len(levels_circuit) != MEASURED or len(levels_model) != MEASURED:
+        raise RecordError("the records are shorter than the measured cycles")
+    return 100 * float(np.max(np.abs(sinc2(levels_model) - sinc2(levels_circuit)))) / FULL_SCALE
+
+
+def sampled(record, vdd):
+    """Codes and inputs at the clk_out falling edges after reset, as err_pct reads them."""
+    time = record["time"]
+    threshold = vdd / 2
+    released = time[np.nonzero(record["rst_n"] > threshold)[0][0]]
+    edges = falling_edges(time, record["clk_out"], threshold)
+    edges = edges[edges > released][:LEAD_IN + MEASURED + 1]
+    return {"inputs": np.interp(edges, time, record["input"]), "codes": read_codes(record, edges, threshold)}
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit(__doc__.strip())
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+        idd_ma = simulate(ROOT / sys.argv[1], folder, header, netlist)
+        record = read_record(folder / "modulator.txt")
+        result = figures(record, vdd)
+        result["idd_ma"] = idd_ma
+        samples = sampled(record, vdd)
+        blocks = block_figures.measure(folder / "blocks", header, netlist)
+        (folder / "figures.json").write_text(json.dumps(blocks, indent=1))
+        model = model_run.run(blocks, samples["inputs"], folder, mode="fast", seed=seed)
+        result["agree_pct"] = agreement(samples, vdd, model["codes"])
+    except KeyError as error:
+        print(f"modulator_bench: {error} is not set", file=sys.stderr)
+        return 1
+    except (BenchError, RecordError, model_run.ModelError, OSError, RuntimeError, ValueError) as error:
+        print(f"modulator_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+// Real-number model of the Shimra loop, one sampling cycle for each rising edge of clk.
+module shimra_model (
+    input  logic clk,
+    input  logic rst_n,
+    input  real  x,              // differential input sampled at the end of phase 1
+    output logic [3:0] code,     // y[n] during cycle n + 1, as the circuit registers it
+    output real  v1,             // integrator outputs, differential
+    output real  v2
+);
+
+  localparam real FULL_SCALE = 0.8;
+  localparam real STEP       = 0.2;
+
+  // PARAMETERS
+  // Set by the runner from the block figures of the corner and sample before reset is released.
+  real settle_time;                   // phase 2 less the non-overlap gaps
+  real gain1, gain2;                  // OTA open-loop DC gain
+  real ugb1, ugb2;                    // loop-gain unity frequency, phase-2 configuration
+  real slew1, slew2;                  // differential output slew rate
+  real out_max1, out_max2;            // differential output where the gain has halved
+  real noise1, noise2;                // OTA input-referred rms noise per sample
+  real ktc;                           // sampling noise referred to x, rms per sample
+  real unit_cap [8];                  // unit capacitors, mean of both sides
+  real c_int1, c_s2, c_int2;
+  real a1, a2;                        // summer weights relative to x
+  real dither_amplitude;              // largest dither, in x units
+  real threshold_error [8];           // comparator k's offset referred to x
+  bit  dwa_en, dither_en, rotate_en;
+  bit  settling_on, noise_on;
+  int  seed;
+
+  // STATE
+  logic [15:0] random;
+  logic [2:0]  turn;
+  logic [2:0]  pointer;
+
+  // SEEDED NORMAL SAMPLES
+  // Our own generator, so that Icarus and Verilator draw the same sequence.
+  longint unsigned state;
+
+  function automatic real uniform();
+    state = state ^ (state << 13);
+    state = state ^ (state >> 7);
+    state = state ^ (state << 17);
+    return (real'(state >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real normal();
+    return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
+  endfunction
+
+  // QUANTIZER
+  // Comparator k sits on threshold (k + turn) mod 8 and fires above it plus its own offset; the
+  // logic counts the comparators that fired.
+  function automatic int quantize(real level, logic [2:0] rotation);
+    int fired;
+    int j;
+    real threshold;
+    fired = 0;
+    for (int k = 0; k < 8; k++) begin
+      j = (k + (rotate_en ? int'(rotation) : 0)) % 8;
+      threshold = (real'(j) - 3.5) * STEP + threshold_error[k];
+      if (level > threshold) fired++;
+    end
+    return fired;
+  endfunction
+
+  // UNIT SELECTION
+  function automatic logic [7:0] units(int level, logic [2:0] start);
+    logic [15:0] span;
+    span = {8'd0, 8'hff >> (8 - level)};
+    span = span << start;
+    return span[7:0] | span[15:8];
+  endfunction
+
+  // SWITCHED-CAPACITOR INTEGRATOR
+  // Finite gain moves the pole and the gain (ratio c = Cs/Cint, loop gain gain/(1 + c)). Phase 2
+  // then slews until the remaining error decays at the loop's time constant, and the output clips.
+  function automatic real integrate(real start, real charge, real ratio, real gain, real ugb,
+                                    real slew, real out_max);
+    real pole, scale, target, jump, tau, sign, slewing, value;
+    pole = (1.0 + 1.0 / gain) / (1.0 + (1.0 + ratio) / gain);
+    scale = 1.0 / (1.0 + (1.0 + ratio) / gain);
+    target = pole * start + scale * charge;
+    jump = target - start;
+    tau = 1.0 / (6.283185307179586 * ugb);
+    sign = jump < 0.0 ? -1.0 : 1.0;
+    if (!settling_on) value = target;
+    else if (sign * jump <= slew * tau) value = target - jump * $exp(-settle_time / tau);
+    else begin
+      slewing = sign * jump / slew - tau;
+      if (slewing >= settle_time) value = start + sign * slew * settle_time;
+      else value = target - sign * slew * tau * $exp(-(settle_time - slewing) / tau);
+    end
+    if (value > out_max) value = out_max;
+    if (value < -out_max) value = -out_max;
+    return value;
+  endfunction
+
+  // LOOP
+  // Decision in phase 1 on x + a1 v1 + a2 v2 + d, then in phase 2 the selected units transfer
+  // to integrator 1 and v1 to integrator 2. The thresholds in use were sampled at the previous strobe.
+  always @(posedge clk or negedge rst_n) begin
+    real dither;
+    real sampled;
+    real level;
+    int count;
+    logic [7:0] selected;
+    real sum_cap;
+    real charge;
+    real v1_next;
+    if (!rst_n) begin
+      v1 <= 0.0;
+      v2 <= 0.0;
+      code <= 4'd4;
+      pointer <= 3'd4;
+      turn <= 3'd0;
+      random <= 16'hace1;
+      state = 64'h9e3779b97f4a7c15 ^ longint'(seed);
+    end else begin
+      random <= {random[14:0], random[15] ^ random[13] ^ random[12] ^ random[10] ^ (random == 16'd0)};
+      turn <= {random[14], random[9], random[4]};
+
+      dither = dither_en ? dither_amplitude * (2.0 * (random[7] ? 1.0 : -1.0) + (random[0] ? 1.0 : -1.0)) / 3.0 : 0.0;
+      sampled = x + (noise_on ? ktc * normal() : 0.0);
+      level = sampled + a1 * v1 + a2 * v2 + dither;
+      count = quantize(level, turn);
+      selected = units(count, dwa_en ? pointer : 3'd0);
+      if (dwa_en) pointer <= pointer + 3'(count);
+      code <= 4'(count);
+
+      sum_cap = 0.0;
+      charge = 0.0;
+      for (int k = 0; k < 8; k++) begin
+        sum_cap += unit_cap[k];
+        charge += unit_cap[k] * (sampled - (selected[k] ? FULL_SCALE : -FULL_SCALE));
+      end
+      v1_next = integrate(v1, charge / c_int1 + (noise_on ? noise1 * (1.0 + sum_cap / c_int1) * normal() : 0.0),
+                          sum_cap / c_int1, gain1, ugb1, slew1, out_max1);
+      v2 <= integrate(v2, c_s2 / c_int2 * v1 + (noise_on ? noise2 * (1.0 + c_s2 / c_int2) * normal() : 0.0),
+                      c_s2 / c_int2, gain2, ugb2, slew2, out_max2);
+      v1 <= v1_next;
+    end
+  end
+
+endmodule
