@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all deps tables cosim logic layout modulator plot crossed test pytest clean
+.PHONY: all deps tables cosim logic layout modulator plot settle-plot crossed test pytest clean
 
 all: deps tables cosim logic layout modulator
 
@@ -49,6 +49,13 @@ modulator: cosim layout
 RECORD := $(BUILD)/signoff/shimra.sim.modulator/spec/modulator/tt/modulator.txt
 plot:
 	$(PYTHON) analysis/plot_modulator.py $(RECORD) doc/modulator_tt.png "modulator, fast mode, -6 dBFS, tt, extracted DAC array"
+
+# SETTLING PLOT AT TT
+# doc/settle_tt.png is written here from the waveform that the settle bench leaves; one run at a time
+SETTLE_WAVEFORM := $(BUILD)/signoff/shimra.sim.settle/spec/settle/tt/settle.txt
+settle-plot: deps layout
+	$(SIGNOFF) sim signoff/shimra.toml settle --corner tt -j 1
+	$(PYTHON) analysis/plot_settle.py $(SETTLE_WAVEFORM) doc/settle_tt.png "settle, tt, extracted DAC array"
 
 # CROSSED CORNERS
 # Outside CI: the shortest bench of each block at the crossed corners, table in doc/crossed_corners.rst

@@ -82,6 +82,9 @@ set num_threads=1
 save v(o1p) v(o1n) v(p2)
 tran 0.1n 300n
 let v1 = v(o1p) - v(o1n)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v1 v(p2)
 meas tran phase2_start when v(p2)=0.9 rise=last
 let final = v1[length(v1) - 1]
 let band = 0.001 * abs(final)
