@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 HERE = Path(__file__).resolve().parent
-CASES = HERE / "cases"
+CASES = HERE.parent.parent / "tests" / "cases" / "spectrum"
 sys.path.insert(0, str(HERE.parent))
 
 from spectrum import (DC_BINS, LOBE, SpectrumError, band_edge, blackman_harris,  # noqa: E402
