@@ -4,7 +4,7 @@ BUILD := build
 
 .PHONY: all deps tables cosim logic layout modulator plot settle-plot crossed test pytest clean
 
-all: deps tables cosim logic layout modulator
+all: deps tables cosim logic model layout modulator
 
 # PYTHON PACKAGES
 deps: $(BUILD)/deps.stamp
@@ -32,6 +32,15 @@ logic: $(BUILD)/tb/dwa_tb
 $(BUILD)/tb/dwa_tb: rtl/dwa.sv tb/dwa_tb.sv
 	mkdir -p $(BUILD)/tb
 	iverilog -g2012 -o $@ rtl/dwa.sv tb/dwa_tb.sv
+
+# REAL-NUMBER MODEL
+# Verilator: 2^18 cycles in about 1.2 s against 31 s in Icarus
+model: $(BUILD)/model/Vshimra_run
+$(BUILD)/model/Vshimra_run: model/shimra_model.sv model/shimra_run.sv
+	rm -rf $(BUILD)/model && mkdir -p $(BUILD)/model
+	verilator --binary --timing -Wall -Wno-BLKSEQ -O3 --top-module shimra_run -Mdir $(BUILD)/model/obj \
+	  model/shimra_model.sv model/shimra_run.sv > $(BUILD)/model/verilator.log 2>&1 || (cat $(BUILD)/model/verilator.log; exit 1)
+	cp $(BUILD)/model/obj/Vshimra_run $@
 
 # DAC ARRAY LAYOUT
 # doc/dac_array.png is written here with the GDS
@@ -68,12 +77,12 @@ crossed: deps cosim layout
 JOBS ?= $(shell nproc)
 CONFIGURATIONS := $(sort $(wildcard signoff/*.toml))
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
-test: deps tables cosim logic layout pytest
+test: deps tables cosim logic model layout pytest
 	status=0; for configuration in $(CONFIGURATIONS); do \
 	  $(SIGNOFF) run $$configuration -j $(JOBS) || status=1; \
 	done; exit $$status
 
-pytest: deps
+pytest: deps model
 	$(PYTHON) -m pytest -q analysis/tests
 
 clean:

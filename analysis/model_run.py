@@ -68,7 +68,7 @@ def run(figures, inputs, folder, **options):
     if inputs.ndim != 1 or len(inputs) == 0 or not np.all(np.isfinite(inputs)):
         raise ModelError("the input record must be a non-empty sequence of numbers")
     values = parameters(figures, cycles=len(inputs), **options)
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=folder) as work:
         work = Path(work)
