@@ -323,6 +323,10 @@ let sample_order = 1000
 foreach cycle 4 5
   let edge_a = first_edge + (2*$cycle + 1)*tclk - tclk/4
   meas tran top_off_{$cycle} when v(p1)=$&low fall=1 td=$&edge_a > /dev/null
+  * A gate that never has 1 V of drive reads as off at edge_a, before p1 falls, so the row fails;
+  * these two measures are the bench's may_fail.
+  let input_p_off_{$cycle} = edge_a
+  let input_n_off_{$cycle} = edge_a
   meas tran input_p_off_{$cycle} when boost_p=1 fall=1 td=$&edge_a > /dev/null
   meas tran input_n_off_{$cycle} when boost_n=1 fall=1 td=$&edge_a > /dev/null
   let value = (min(input_p_off_{$cycle}, input_n_off_{$cycle}) - top_off_{$cycle})*1e9

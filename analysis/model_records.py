@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Long model records for the datasheet: spectra, SNDR against input level, DWA against plain
+thermometer selection, 2^20 points, overload and recovery.
+
+usage: model_records.py FIGURES DOC
+
+FIGURES is the block-figure file of a model run (figures.json). Writes the plots into DOC and
+prints a table of results in reStructuredText.
+"""
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_run  # noqa: E402
+import spectrum  # noqa: E402
+
+POINTS = 2 ** 18
+LONG = 2 ** 20
+FULL_SCALE = 0.8
+OSR = {"fast": 16, "lowpower": 32}
+RATE = {"fast": 20e6, "lowpower": 5e6}
+LEVELS_DB = [-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1.5, -1, -0.5, 0]
+SIZE = (6, 4)
+
+
+def levels(result):
+    return (result["codes"] - 4) * FULL_SCALE / 4
+
+
+def tone(figures, work, mode, points=POINTS, level_db=-6.0, **options):
+    bin_ = spectrum.coherent_bin(points, OSR[mode])
+    amplitude = FULL_SCALE * 10 ** (level_db / 20)
+    result = model_run.run(figures, model_run.sine(points, amplitude, bin_), work, mode=mode, **options)
+    sequence = levels(result)
+    sfdr, spur = spectrum.sfdr_db(sequence, OSR[mode], bin_)
+    return {"sequence": sequence, "bin": bin_, "sndr": spectrum.sndr_db(sequence, OSR[mode], bin_),
+            "sfdr": sfdr, "spur": spur, "swing1": np.max(np.abs(result["v1"][64:])),
+            "swing2": np.max(np.abs(result["v2"][64:]))}
+
+
+def plot_spectrum(records, path, title):
+    figure, axes = plot.subplots(figsize=SIZE)
+    for label, (record, mode) in records.items():
+        power = spectrum.power_spectrum(record["sequence"])
+        frequency = np.arange(len(power)) * RATE[mode] / len(record["sequence"])
+        reference = power[record["bin"]]
+        axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / reference + 1e-30), linewidth=0.5,
+                      label=f"{label}: SNDR {record['sndr']:.1f} dB, SFDR {record['sfdr']:.1f} dB")
+        axes.axvline(RATE[mode] / (2 * OSR[mode]), color="gray", linestyle="--", linewidth=0.7)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dBc")
+    axes.set_ylim(-160, 10)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plot.close(figure)
+
+
+def sweep(figures, work, mode):
+    return [(level, tone(figures, work, mode, level_db=level)["sndr"]) for level in LEVELS_DB]
+
+
+def overload(figures, work):
+    """Input steps to 1.2 times full scale for 2000 cycles, then back to -6 dBFS; cycles until both
+    integrators are back inside 0.3 V."""
+    points = 8192
+    bin_ = spectrum.coherent_bin(points, 16)
+    inputs = model_run.sine(points, 0.4, bin_)
+    inputs[2000:4000] = 0.96
+    result = model_run.run(figures, inputs, work, mode="fast")
+    inside = (np.abs(result["v1"]) < 0.3) & (np.abs(result["v2"]) < 0.3)
+    after = inside[4000:]
+    outside = np.nonzero(~after)[0]
+    recovered = int(outside[-1] + 1) if len(outside) else 0
+    return {"peak_v1": float(np.max(np.abs(result["v1"][2000:4000]))), "recovery_cycles": recovered,
+            "stays": bool(recovered < len(after) - 1000)}
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__.strip())
+    figures = json.loads(Path(sys.argv[1]).read_text())
+    doc = Path(sys.argv[2])
+    work = Path("build/model/records")
+    work.mkdir(parents=True, exist_ok=True)
+    corner = figures.get("corner", "?")
+    rows = []
+
+    fast = tone(figures, work, "fast")
+    lowpower = tone(figures, work, "lowpower")
+    plot_spectrum({"fast, 20 MHz": (fast, "fast")}, doc / "spectrum_fast.png",
+                  f"model, fast mode, -6 dBFS, {corner}, 2^18 points, Blackman-Harris")
+    plot_spectrum({"low power, 5 MHz": (lowpower, "lowpower")}, doc / "spectrum_lowpower.png",
+                  f"model, low-power mode, -6 dBFS, {corner}, 2^18 points, Blackman-Harris")
+    rows += [("SNDR, fast, -6 dBFS, 2^18", f"{fast['sndr']:.1f} dB"),
+             ("SFDR, fast, -6 dBFS, 2^18", f"{fast['sfdr']:.1f} dB"),
+             ("SNDR, low power, -6 dBFS, 2^18", f"{lowpower['sndr']:.1f} dB"),
+             ("SFDR, low power, -6 dBFS, 2^18", f"{lowpower['sfdr']:.1f} dB")]
+
+    thermometer = tone(figures, work, "fast", dwa=False)
+    plot_spectrum({"DWA": (fast, "fast"), "thermometer": (thermometer, "fast")}, doc / "sfdr_dwa.png",
+                  f"model, fast mode, DWA against plain thermometer selection, {corner}")
+    rows += [("SFDR, fast, plain thermometer selection", f"{thermometer['sfdr']:.1f} dB")]
+
+    long_fast = tone(figures, work, "fast", points=LONG)
+    long_lowpower = tone(figures, work, "lowpower", points=LONG)
+    rows += [("SNDR, fast, 2^20", f"{long_fast['sndr']:.1f} dB"),
+             ("SFDR, fast, 2^20", f"{long_fast['sfdr']:.1f} dB"),
+             ("SNDR, low power, 2^20", f"{long_lowpower['sndr']:.1f} dB")]
+
+    curves = {mode: sweep(figures, work, mode) for mode in OSR}
+    figure, axes = plot.subplots(figsize=SIZE)
+    for mode, points in curves.items():
+        axes.plot([level for level, _ in points], [value for _, value in points], marker="o", markersize=3, label=mode)
+    axes.set_xlabel("input (dBFS)")
+    axes.set_ylabel("SNDR (dB)")
+    axes.set_title(f"model, SNDR against input level, {corner}", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(doc / "sndr_level.png", dpi=100)
+    plot.close(figure)
+    for mode, points in curves.items():
+        best = max(points, key=lambda point: point[1])
+        rows.append((f"peak SNDR, {mode}", f"{best[1]:.1f} dB at {best[0]} dBFS"))
+        rows.append((f"SNDR at 0 dBFS, {mode}", f"{points[-1][1]:.1f} dB"))
+
+    recovery = overload(figures, work)
+    rows.append(("overload: peak v1 at 1.2 x full scale", f"{recovery['peak_v1']:.2f} V"))
+    rows.append(("overload: cycles to recover within 0.3 V", f"{recovery['recovery_cycles']}"
+                 + ("" if recovery["stays"] else " (not recovered within the record)")))
+
+    width = max(len(name) for name, _ in rows)
+    value_width = max(len(value) for _, value in rows)
+    rule = "=" * width + " " + "=" * value_width
+    print(rule)
+    print(f"{'record':<{width}} {'result':<{value_width}}")
+    print(rule)
+    for name, value in rows:
+        print(f"{name:<{width}} {value:<{value_width}}")
+    print(rule)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
