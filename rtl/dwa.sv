@@ -16,15 +16,17 @@ module dwa (
 
   logic [3:0]  count;
   logic [3:0]  level;
+  logic [7:0]  ordered;
+  logic [7:0]  held;
+  logic [15:0] rotated;
   logic        started;
   logic [2:0]  pointer;
   logic [2:0]  start;
   logic [15:0] random;
-  logic [15:0] span;
   logic        feedback;
   logic [2:0]  turn;
 
-  // count rather than decode the thermometer code, so a bubble cannot break contiguity
+  // count rather than decode the thermometer code, so a bubble cannot break the pointer's step
   always_comb begin
     count = 4'd0;
     for (int unit = 0; unit < 8; unit++) count = count + {3'd0, thermometer[unit]};
@@ -34,11 +36,32 @@ module dwa (
   // phase 2, and the comparators' latches are stale until the first strobe.
   assign level = started ? count : 4'd4;
 
+  // ORDERED DECISIONS
+  // Sort the decisions for the selection: ordered[j] is high while more than j comparators fired,
+  // a code with no bubble, six AND-OR levels deep. Selecting from the count instead took 7.0 ns
+  // of the 5 ns from decision to DAC (slow corner, routed). Batcher's odd-even merge, a level a line.
+  function automatic logic [7:0] exchange(input logic [7:0] bits, input int lower, input int upper);
+    exchange = bits;
+    exchange[lower] = bits[lower] | bits[upper];
+    exchange[upper] = bits[lower] & bits[upper];
+  endfunction
+
+  always_comb begin
+    ordered = thermometer;
+    ordered = exchange(ordered, 0, 1); ordered = exchange(ordered, 2, 3); ordered = exchange(ordered, 4, 5); ordered = exchange(ordered, 6, 7);
+    ordered = exchange(ordered, 0, 2); ordered = exchange(ordered, 1, 3); ordered = exchange(ordered, 4, 6); ordered = exchange(ordered, 5, 7);
+    ordered = exchange(ordered, 1, 2); ordered = exchange(ordered, 5, 6);
+    ordered = exchange(ordered, 0, 4); ordered = exchange(ordered, 1, 5); ordered = exchange(ordered, 2, 6); ordered = exchange(ordered, 3, 7);
+    ordered = exchange(ordered, 2, 4); ordered = exchange(ordered, 3, 5);
+    ordered = exchange(ordered, 1, 2); ordered = exchange(ordered, 3, 4); ordered = exchange(ordered, 5, 6);
+  end
+
   // UNIT SELECTION
-  // count units from the pointer; the upper byte of the shifted span wraps onto unit 0
-  assign start  = dwa_en ? pointer : 3'd0;
-  assign span   = {8'd0, 8'hff >> (4'd8 - level)} << start;
-  assign select = span[7:0] | span[15:8];
+  // rotate the level's units up from the pointer: unit k takes held[(k - start) mod 8]
+  assign held    = started ? ordered : 8'h0f;
+  assign start   = dwa_en ? pointer : 3'd0;
+  assign rotated = {held, held} << start;
+  assign select  = rotated[15:8];
 
   // DITHER SEQUENCE
   // leave the all-zero state too: an unreset register (d_cosim sees no reset edge at time zero) would lock there
