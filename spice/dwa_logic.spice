@@ -43,7 +43,7 @@ alogicout [out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 o
 * Keep d_cosim's own delay at 1 ps: with a longer one it drops an output change when two inputs
 * change inside one time step. The buffers carry the logic's delay instead.
 .model dwa_cosim d_cosim simulation="$ROOT/build/cosim/dwa_cosim.so" delay=1p
-* estimate of the slow-corner path from decision to select until the flow times it
-.model logic_delay d_buffer(rise_delay=4n fall_delay=4n input_load=1e-12)
+* the flow's slow-corner decision_ns, 4.70 ns routed, rounded up
+.model logic_delay d_buffer(rise_delay=4.7n fall_delay=4.7n input_load=1e-12)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 .ends dwa_logic
