@@ -3,7 +3,8 @@
 .param lowpower=0
 .param clock_period={25n * (1 + 3 * lowpower)}
 .param ramp_time=1u
-.param stop_time={ramp_time + 56 * 2 * clock_period}
+* 44 cycles: 28 to settle and the 16 that the post script needs after it
+.param stop_time={ramp_time + 44 * 2 * clock_period}
 .csparam stop_time={stop_time}
 
 * SUPPLY AND REFERENCES
