@@ -25,7 +25,9 @@ from decimation import RecordError, sinc2, STEP, FULL_SCALE  # noqa: E402
 from modulator_post import LEAD_IN, MEASURED, figures, read_record, falling_edges, read_codes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-INIT = ["set num_threads=1", "set xtrtol=7"]
+# the settings of signoff's own deck runs and of [spice] init in signoff/shimra.toml
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
+        "set xtrtol=7"]
 FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 
 
