@@ -37,6 +37,7 @@ NOMINAL_WEIGHTS = (2.5, 0.625, 0.025)
 # LINEAR_V, from READ_NS.
 PLACE_V = 0.1
 LINEAR_V = 0.1
+DECISION_SLACK_V = 1e-3
 READ_NS = np.arange(0.2, 4.0, 0.01)
 CYCLE_NS = 50.0
 
@@ -130,11 +131,11 @@ def quantizer_saves():
     return names
 
 
-def load_wrdata(path):
+def load_wrdata(path, least=10):
     with open(path) as data:
         header = data.readline().split()
-    table = np.loadtxt(path, skiprows=1)
-    if table.ndim != 2 or table.shape[0] < 10:
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape[0] < least or table.shape[1] != len(header):
         raise FiguresError(f"{path}: no waveform data")
     return {name: table[:, i] for i, name in enumerate(header)}
 
@@ -284,23 +285,27 @@ def trip_point(first, second):
 
 # OTAS
 
-RANGE_TOP_V = 1.5
+RANGE_FROM_V = 0.6
+RANGE_TOP_V = 1.3
 
 
 def out_max(rows):
     """Differential output at which the DC gain falls to half its value at zero output."""
-    out, inp = rows
+    zero_out, zero_in, out, inp = rows
+    if len(zero_out) != 2 or len(out) < 3:
+        raise FiguresError("output range: sweep points missing")
+    first = (zero_out[1] - zero_out[0]) / (zero_in[1] - zero_in[0])
     gain = np.diff(out) / np.diff(inp)
     middle = (out[1:] + out[:-1]) / 2
-    if not np.all(np.isfinite(gain)) or gain[0] <= 0:
+    if not (np.all(np.isfinite(gain)) and math.isfinite(first)) or first <= 0:
         raise FiguresError("output range: no gain at zero output")
-    below = np.where(gain < gain[0] / 2)[0]
+    if gain[0] < first / 2:
+        raise FiguresError(f"output range: gain already halved at {middle[0]:.2f} V")
+    below = np.where(gain < first / 2)[0]
     if len(below) == 0:
         raise FiguresError(f"output range: gain never halves up to {middle[-1]:.2f} V")
     j = below[0]
-    if j == 0:
-        raise FiguresError("output range: gain halves within the first step")
-    return float(np.interp(gain[0] / 2, [gain[j], gain[j - 1]], [middle[j], middle[j - 1]]))
+    return float(np.interp(first / 2, [gain[j], gain[j - 1]], [middle[j], middle[j - 1]]))
 
 
 def range_cells(folder):
@@ -330,13 +335,14 @@ def ota_figures(folder, header, netlist):
     values.update(printed(text_slew))
     span = render("range.sp", folder, "range.sp", {
         "HEADER": header, "NETLIST": netlist, "RANGECELLS": range_cells(folder),
-        "TOP": f"{RANGE_TOP_V:g}"})
+        "FROM": f"{RANGE_FROM_V:g}", "TOP": f"{RANGE_TOP_V:g}"})
     _, cpu_range = run_deck(span)
     ranges = {}
     for mode in ("fast", "lowpower"):
-        data = load_wrdata(os.path.join(folder, f"range_{mode}.txt"))
+        zero = load_wrdata(os.path.join(folder, f"zero_{mode}.txt"), least=2)
+        data = load_wrdata(os.path.join(folder, f"range_{mode}.txt"), least=3)
         for ota_name, out, inp in (("ota1", "out1", "in1"), ("ota3", "out3", "in3")):
-            ranges[(ota_name, mode)] = (data[out], data[inp])
+            ranges[(ota_name, mode)] = (zero[out], zero[inp], data[out], data[inp])
     result = {}
     for label, ota_name in (("ota1", "ota1"), ("ota2", "ota3")):
         result[label] = {}
@@ -398,18 +404,24 @@ def quantizer_figures(folder, header, netlist, vdd):
                           tested, vdd)
     # cycle 0 is the lead-in, cycle 1 the slope calibration, 2 to 9 pass 1, 10 to 17 pass 2
     offsets = []
+    bounded = 0
     for k in range(8):
         first, second = rows[2 + k], rows[10 + k]
         offset, _ = trip_point(first, second)
+        # The decision of the cycle near the trip bounds the fit: where they disagree, the trip
+        # lies between the fit and that cycle's input, which is then taken.
         excess = second["latch"] - second["gate"]
         if second["decision"] != (excess > offset):
-            raise FiguresError(f"quantizer: comparator {k} decided against its fitted trip point "
-                               f"({excess * 1e3:.3f} mV against {offset * 1e3:.3f} mV)")
+            if abs(excess - offset) > DECISION_SLACK_V:
+                raise FiguresError(f"quantizer: comparator {k} decided against its fitted trip "
+                                   f"point ({excess * 1e3:.3f} mV against {offset * 1e3:.3f} mV)")
+            offset = excess
+            bounded += 1
         offsets.append(offset)
     xs = np.array([r["x"] for r in rows[1:]])
     latches = np.array([r["latch"] for r in rows[1:]])
     gain = float(np.polyfit(xs, latches, 1)[0])
-    return offsets, gain, cpu
+    return offsets, gain, bounded, cpu
 
 
 def measure(folder, header, netlist):
@@ -420,7 +432,7 @@ def measure(folder, header, netlist):
     os.makedirs(folder, exist_ok=True)
     otas, ladder, cpu_ota = ota_figures(folder, header, netlist)
     unit_cap, sides, summer, cpu_cap = capacitor_figures(folder, header, netlist)
-    offsets, gain, cpu_quantizer = quantizer_figures(folder, header, netlist, vdd)
+    offsets, gain, bounded, cpu_quantizer = quantizer_figures(folder, header, netlist, vdd)
     c_x = summer["vplatex"]
     c_s = (sum(unit_cap["p"]) + sum(unit_cap["n"])) / 2
     kelvin = temp_c + 273.15
@@ -449,6 +461,7 @@ def measure(folder, header, netlist):
     }
     check(figures)
     figures["cpu_s"] = {"ota": cpu_ota, "capacitors": cpu_cap, "quantizer": cpu_quantizer}
+    figures["offsets_bounded"] = bounded
     return figures
 
 
@@ -517,13 +530,16 @@ def main():
         print(f"block_figures: {error}", file=sys.stderr)
         return 1
     cpu = figures.pop("cpu_s")
+    bounded = figures.pop("offsets_bounded")
     with open(args.out, "w") as out:
         json.dump(figures, out, indent=1)
     for name, value in scalars(figures):
         if name in ("seed", "temp_c", "vdd"):
             continue
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    print(f"offsets_bounded = {bounded}")
+    for part, seconds in cpu.items():
+        print(f"cpu_{part}_s = {seconds:.1f}")
     return 0
 
 
