@@ -11,7 +11,8 @@ OTA output range for the model: open-loop gain against differential output, both
 * DC sweep sets the differential output. The gain at each step is the change of output over the
 * change of input at the OTA's pins, which moves by microvolts, so the sweep runs at tight
 * tolerances. The script finds where the gain halves, between FROM and TOP; under signoff's
-* HSPICE compatibility each DC point costs about 0.8 s, so the sweep skips the flat part. The transient decks keep plain shifts: with
+* HSPICE compatibility each DC point costs about 0.8 s, so the sweep skips the flat part and
+* takes 0.1 V steps. The transient decks keep plain shifts: with
 * these sources a transient stopped at its first point.
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -44,7 +45,7 @@ foreach mode 0 1
   let in3 = v(xrange3.inp) - v(xrange3.inn)
   wrdata zero_{$name}.txt out1 in1 out3 in3
   destroy all
-  dc vsplit @FROM@ @TOP@ 0.05
+  dc vsplit @FROM@ @TOP@ 0.1
   let out1 = v(o1p) - v(o1n)
   let in1 = v(xrange1.inp) - v(xrange1.inn)
   let out3 = v(o3p) - v(o3n)
