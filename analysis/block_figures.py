@@ -1,5 +1,3 @@
-"""Block figures for the real-number model, simulated at the run's corner and mismatch sample."""
-
 import argparse
 import json
 import math
@@ -516,7 +514,8 @@ def scalars(figures, prefix=""):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="block figures for the real-number model, at the run's corner and sample")
     parser.add_argument("--out", required=True, help="JSON file to write")
     args = parser.parse_args()
     try:

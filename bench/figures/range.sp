@@ -9,11 +9,10 @@ OTA output range for the model: open-loop gain against differential output, both
 * The phase-2 configurations with their C_s plates at rest, in copies that the script writes with
 * a linear source in each level shift: it adds split/2 to one and takes it from the other, so one
 * DC sweep sets the differential output. The gain at each step is the change of output over the
-* change of input at the OTA's pins, which moves by microvolts, so the sweep runs at tight
-* tolerances. The script finds where the gain halves, between FROM and TOP; under signoff's
-* HSPICE compatibility each DC point costs about 0.8 s, so the sweep skips the flat part and
-* takes 0.1 V steps. The transient decks keep plain shifts: with
-* these sources a transient stopped at its first point.
+* change of input at the OTA's pins, which moves by microvolts, so the sweep runs at a tight
+* vntol. The script finds where the gain halves. Under signoff's HSPICE compatibility each DC
+* point costs about 0.8 s, so the sweep takes 0.1 V steps and skips the flat part. The transient
+* decks keep plain shifts: with these sources a transient stopped at its first point.
 vdd vdd 0 {vdd}
 vss vss 0 0
 vlowpower lowpower 0 0
