@@ -23,6 +23,10 @@ BOLTZMANN = 1.380649e-23
 # its two cycles. The first cut interpolated pairs 8.6 mV either side of each tap: the latch's
 # response bends enough over that span to leave 0.5 mV of error, against 0.05 mV from a point
 # within 2 mV of the trip.
+# the settings of signoff's own deck runs and of [spice] init in signoff/shimra.toml
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
+             "set xtrtol=7"]
+
 CALIBRATION_V = 0.006
 CLAMP_V = 0.025
 V1_PASS2 = [0.0] * 8
@@ -428,6 +432,9 @@ def measure(folder, header, netlist):
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     seed = os.environ.get("SIGNOFF_SEED", "")
     os.makedirs(folder, exist_ok=True)
+    # ngspice reads .spiceinit from its working folder: the same settings as signoff's deck runs
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write("\n".join(SPICEINIT) + "\n")
     otas, ladder, cpu_ota = ota_figures(folder, header, netlist)
     unit_cap, sides, summer, cpu_cap = capacitor_figures(folder, header, netlist)
     offsets, gain, bounded, cpu_quantizer = quantizer_figures(folder, header, netlist, vdd)

@@ -25,9 +25,6 @@ from decimation import RecordError, sinc2, STEP, FULL_SCALE  # noqa: E402
 from modulator_post import LEAD_IN, MEASURED, figures, read_record, falling_edges, read_codes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-# the settings of signoff's own deck runs and of [spice] init in signoff/shimra.toml
-INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
-        "set xtrtol=7"]
 FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 
 
@@ -42,7 +39,7 @@ def simulate(deck, folder, header, netlist):
     run = folder / "run.sp"
     run.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + [".end", ""]))
     # ngspice reads .spiceinit from its working folder; the deck's includes are relative to the root
-    (folder / ".spiceinit").write_text("\n".join(INIT + [f"setcs sourcepath = ( $sourcepath {ROOT} )", ""]))
+    (folder / ".spiceinit").write_text("\n".join(block_figures.SPICEINIT + [f"setcs sourcepath = ( $sourcepath {ROOT} )", ""]))
     result = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder,
                             capture_output=True, text=True)
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
