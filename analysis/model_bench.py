@@ -63,6 +63,8 @@ def figures_of_model(figures, folder, cycles, seed):
         "swing1_dither_v": dither["swing1"],
         "swing2_dither_v": dither["swing2"],
         "sndr_dither_db": dither["sndr"],
+        "comparator_offset_rms_mv": 1000 * float(np.sqrt(np.mean(np.square(figures["comparator_offset_v"])))),
+        "comparator_offset_max_mv": 1000 * float(np.max(np.abs(figures["comparator_offset_v"]))),
         "ideal_sndr_fast_db": ideal_fast["sndr"],
         "ideal_sfdr_fast_db": ideal_fast["sfdr"],
         "ideal_sndr_lp_db": ideal_lowpower["sndr"],

@@ -25,16 +25,34 @@ from decimation import RecordError, sinc2, STEP, FULL_SCALE  # noqa: E402
 from modulator_post import LEAD_IN, MEASURED, figures, read_record, falling_edges, read_codes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
+FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|cannot open|failed to load",
+                      re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.inc(lude)?\s+(\S+)\s*$", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
     pass
 
 
+def expand(path):
+    """The lines of a project file with its includes in place and $ROOT filled in, as signoff
+    writes a deck bench's run.sp; d_cosim finds its library only by that path."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            included = ROOT / match.group(2)
+            if not included.is_file():
+                raise BenchError(f"{path}: included file {match.group(2)} is missing")
+            lines += expand(included)
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
 def simulate(deck, folder, header, netlist):
     """ngspice on the deck's own lines, after the header and the cells that signoff wrote."""
-    lines = Path(deck).read_text().splitlines()
+    lines = expand(deck)
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     run = folder / "run.sp"
     run.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + [".end", ""]))
