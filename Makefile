@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all deps tables cosim logic layout modulator plot settle-plot crossed test pytest clean
+.PHONY: all deps tables cosim logic model layout modulator plot records results settle-plot crossed test pytest clean
 
 all: deps tables cosim logic model layout modulator
 
@@ -65,6 +65,24 @@ SETTLE_WAVEFORM := $(BUILD)/signoff/shimra.sim.settle/spec/settle/tt/settle.txt
 settle-plot: deps layout
 	$(SIGNOFF) sim signoff/shimra.toml settle --corner tt -j 1
 	$(PYTHON) analysis/plot_settle.py $(SETTLE_WAVEFORM) doc/settle_tt.png "settle, tt, extracted DAC array"
+
+# LONG MODEL RECORDS
+# Outside CI: the model bench at tt with nominal devices, then spectra, SNDR against level, DWA
+# against thermometer selection, 2^20 points and overload on its block figures. Writes the plots
+# and doc/model_records.rst.
+FIGURES := $(BUILD)/signoff/shimra.sim.model/spec/model/tt/figures.json
+records: deps model layout
+	$(SIGNOFF) sim signoff/shimra.toml model --corner tt --samples 0 -j 1
+	$(PYTHON) analysis/model_records.py $(FIGURES) doc > doc/model_records.rst.new
+	mv doc/model_records.rst.new doc/model_records.rst
+
+# DATASHEET RESULTS TABLE
+# doc/results.rst from the values of a whole signoff run (RUN names it in the table)
+VALUES ?= $(BUILD)/signoff/shimra/spec/values.csv
+RUN ?= ci
+results:
+	$(PYTHON) analysis/datasheet_table.py $(VALUES) $(RUN) > doc/results.rst.new
+	mv doc/results.rst.new doc/results.rst
 
 # CROSSED CORNERS
 # Outside CI: the shortest bench of each block at the crossed corners, table in doc/crossed_corners.rst

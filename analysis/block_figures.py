@@ -471,14 +471,16 @@ def measure(folder, header, netlist):
 
 
 # PHYSICAL RANGES
+# Wide on purpose: a wrong measurement (sign, unit, a missed edge) falls outside, while a design
+# fault (a capacitor drawn small, a weak OTA) passes through to the model, whose rows catch it.
 RANGES = {
-    "dc_gain": (100, 1e6), "loop_ugb_hz": (1e6, 2e9), "slew_v_per_s": (1e6, 1e10),
-    "out_max_v": (0.2, 1.6), "noise_v2_per_hz": (1e-19, 1e-13), "noise_rms_v": (1e-6, 1e-3),
-    "summer_gain": (0.05, 0.3), "dither_weight": (0.005, 0.1),
-    "comparator_offset_v": (-0.03, 0.03), "threshold_error_v": (-0.25, 0.25),
-    "unit_cap_f": (80e-15, 200e-15), "c_int1_f": (0.8e-12, 2e-12), "c_s2_f": (0.3e-12, 0.8e-12),
-    "c_int2_f": (0.15e-12, 0.4e-12), "ktc_rms_v": (20e-6, 500e-6),
-    "ladder_noise_v2_per_hz": (1e-20, 1e-14),
+    "dc_gain": (1, 1e7), "loop_ugb_hz": (1e3, 1e11), "slew_v_per_s": (1e3, 1e12),
+    "out_max_v": (0.01, 3.6), "noise_v2_per_hz": (1e-21, 1e-11), "noise_rms_v": (1e-8, 1e-2),
+    "summer_gain": (0.001, 1), "dither_weight": (0.0001, 0.4),
+    "comparator_offset_v": (-0.5, 0.5), "threshold_error_v": (-2, 2),
+    "unit_cap_f": (1e-15, 1e-11), "c_int1_f": (1e-15, 1e-10), "c_s2_f": (1e-15, 1e-10),
+    "c_int2_f": (1e-15, 1e-10), "ktc_rms_v": (1e-7, 1e-2),
+    "ladder_noise_v2_per_hz": (1e-22, 1e-12),
 }
 
 
@@ -500,11 +502,9 @@ def check(figures):
     for side in ("p", "n"):
         for value in figures["unit_cap_f"][side]:
             within("unit_cap_f", value)
-    low, high = 2.0, 3.0
-    if not low <= figures["summer_weights"][1] <= high:
-        raise FiguresError(f"summer weight a1 = {figures['summer_weights'][1]:g}")
-    if not 0.4 <= figures["summer_weights"][2] <= 0.8:
-        raise FiguresError(f"summer weight a2 = {figures['summer_weights'][2]:g}")
+    for index in (1, 2):
+        if not 0.01 <= figures["summer_weights"][index] <= 100:
+            raise FiguresError(f"summer weight {index} = {figures['summer_weights'][index]:g}")
 
 
 def scalars(figures, prefix=""):

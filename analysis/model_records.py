@@ -89,9 +89,9 @@ def main():
         raise SystemExit(__doc__.strip())
     figures = json.loads(Path(sys.argv[1]).read_text())
     doc = Path(sys.argv[2])
-    work = Path("build/model/records")
+    work = Path(__file__).resolve().parent.parent / "build" / "model" / "records"
     work.mkdir(parents=True, exist_ok=True)
-    corner = figures.get("corner", "?")
+    corner = figures["corner"]
     rows = []
 
     fast = tone(figures, work, "fast")
