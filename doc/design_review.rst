@@ -5,8 +5,8 @@ The plan was reviewed before design by readers who had only the specification an
 They worked cases by hand and with an ideal loop, and ran no circuit. A second reading of the
 plan added two cases on comparator offset (S1 and S2), and the review of the first circuit added
 C1 to C5 and R11 to R15 (second table). Each row gives the failing case, its severity, what we
-changed, and the run that now covers it. Rows marked *later* name a test of a
-part that is not built yet; those parts stand in ``signoff/pending``.
+changed, and the run that now covers it. Every part that a row's test needs is now built; a row whose test still fails stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +22,10 @@ part that is not built yet; those parts stand in ``signoff/pending``.
      - high
      - SFDR on 2^18 points, Blackman-Harris, coherent tone; optional four-level dither of
        +-LSB/8 (``dither_en``).
-     - *later*: model rows ``sfdr_fast`` over 32 samples. Ideal ceiling re-run with
-       ``analysis/loop_study.py``: 75.9 dB without dither, 76.2 to 78.5 dB with it (2^18 points,
-       c1 = 1 and 0.8 alike).
+     - Model rows ``sfdr_fast`` at every corner over 8 samples each; the model bench prints the
+       ideal loop's figures beside them (``ideal_sfdr_fast_db``, 74.5 dB at the model's tone).
+       Ideal ceiling re-run with ``analysis/loop_study.py``: 75.9 dB without dither, 76.2 to
+       78.5 dB with it (2^18 points, c1 = 1 and 0.8 alike).
    * - R2
      - Comparator input capacitance lowers the summer's gain and moves the thresholds.
      - high
@@ -37,7 +38,8 @@ part that is not built yet; those parts stand in ``signoff/pending``.
      - medium
      - The array holds the sixteen DAC units only; C_int1 is in ``int_caps``.
      - ``settle`` prints ``step_v``, the v1 change for a 0.8 V transfer, which must read
-       c1 x 0.8 = 0.64 V (project row ``settle_step``). LVS of the array: *later*.
+       c1 x 0.8 = 0.64 V (project row ``settle_step``). LVS of the array in
+       ``signoff/dac_array.toml``.
    * - R4
      - The low-power whole-circuit run at four corners overran CI.
      - high
@@ -49,7 +51,8 @@ part that is not built yet; those parts stand in ``signoff/pending``.
      - The code read in cycle k + 1 is compared with the input sampled at the end of phase 1
        of cycle k, at the recorded ``clk_out`` edges.
      - ``analysis/tests``: aligned ideal sequence 0.14%, one cycle either way 1.19% and 1.31%,
-       truncated and garbled records fail.
+       truncated and garbled records fail. ``agree_pct`` (locked row ``agreement``) aligns the
+       model's codes with the circuit's in the same way.
    * - R6
      - Transmission gates of standard devices stop conducting near mid-supply at ss_cold.
      - high
@@ -68,7 +71,8 @@ part that is not built yet; those parts stand in ``signoff/pending``.
      - The divider is reset by ``rst_n``; phase 1 starts on the first rising clock after it.
      - Project row ``phase_start`` (bench ``phase_gaps``); project row ``function_late`` and
        goal ``reset_shift_pct``: err_pct of ``modulator_late`` (rst_n one clock period later)
-       within 0.05% of ``modulator`` at tt. ``agree_pct`` is *later*, with the model.
+       within 0.05% of ``modulator`` at tt. The model takes the input at the recorded
+       ``clk_out`` edges of the same run (``agree_pct``, locked row ``agreement``).
    * - R9
      - Settling missed 20 ns at ss_hot with capacitors high.
      - high
@@ -86,17 +90,17 @@ part that is not built yet; those parts stand in ``signoff/pending``.
      - high
      - Offset budget 5 mV (3 sigma) at the latch, with Cx and the OTA1 phase-1 load sized for
        the larger latch. At that budget the ideal loop still read 73.6 dB for one of six seeds.
-     - Project row ``comparator_offset`` (sigma over 16 fixed-seed samples at tt, at most
-       1.67 mV): not met, 4.1 mV over 8 samples, listed in ``signoff/pending``. *Later*:
-       ``sfdr_fast`` in the model with the measured offsets.
+     - Project row ``comparator_offset``: the rms of the eight comparators in place in each
+       sample, at every corner over 8 samples (block figures of the model bench), at most
+       1.67 mV; not met, listed in ``signoff/pending``. Model rows ``sfdr_fast`` take each
+       sample's offsets.
    * - S2
      - Offset adds to the quantization error in the integrators: with dither and 11 mV (3 sigma)
        v2 reached 0.32 V against 0.3 V.
      - high
      - c1 = 0.8, a1 = 2.5, a2 = 0.625 (C_int1 = 1.25 pF), which keeps the NTF and scales both
        swings by 0.8: 0.24 V and 0.26 V in the same case.
-     - Rows ``swing1`` and ``swing2`` at every corner; project row ``swing_offset``: *later*, a
-       whole-circuit run with dither on and 3-sigma comparator offsets.
+     - Rows ``swing1`` and ``swing2`` at every corner; with dither and mismatch, R13 below.
 
 Review of the first circuit
 ---------------------------
@@ -131,7 +135,8 @@ with only the specification, the locked rows and the revised plan worked cases t
        six of eight ideal-loop samples under it.
      - high
      - Random rotation of the comparators over the thresholds through a switch matrix.
-     - R11 and R14 below; *later*: ``sfdr_fast`` in the model with the measured offsets.
+     - R11 and R14 below; model rows ``sfdr_fast`` with each sample's offsets in place and the
+       logic's rotation sequence.
    * - C3
      - The DWA selection drove the DAC while reset held phase 2, kicking v1 by 0.6 V; four reset
        clocks left -1 to -11 mV, set by the solver.
@@ -167,7 +172,8 @@ with only the specification, the locked rows and the revised plan worked cases t
      - A capture register for C1 would remove every path from decision to DAC drive.
      - high
      - No capture register; the logic stays combinational and C1 is fixed in the simulation.
-     - *Later*: locked rows ``decision_to_dac`` and ``slack_slow`` from the flow.
+     - Locked rows ``decision_to_dac`` and ``slack_slow`` from the flow (bench ``flow``); the
+       d_cosim buffers carry the flow's slow-corner decision delay.
    * - R13
      - Dither and comparator offset leave no swing margin (v2 up to 0.313 V, behavioral).
      - medium
@@ -175,7 +181,8 @@ with only the specification, the locked rows and the revised plan worked cases t
        take the headroom if they pass 0.3 V.
      - Project rows ``function_dither``, ``swing1_dither``, ``swing2_dither`` and
        ``dac_slips_dither`` (bench ``modulator_dither``, ss_hot, two fixed-seed samples);
-       *later*: the model's swings over every sample.
+       project rows ``swing1_model_dither`` and ``swing2_model_dither`` (model, every corner,
+       8 samples each). ``swing2_model_dither`` is not met (``signoff/pending``).
    * - R14
      - No transistor figure shows that the rotation works: a matrix wired to fixed taps would
        pass every row.

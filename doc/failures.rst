@@ -56,6 +56,28 @@ Logic
 - **Logic inputs and outputs scrambled.** d_cosim takes the first node of a vector as its top
   bit. The top level lists the nodes from the top bit down.
 
+- **Decision path 7.0 ns against 5 ns (flow, slow corner, routed; 6.3 ns already after clock
+  tree synthesis).** The count of the thermometer bits mapped to full and half adders of 0.9 to
+  1.2 ns each, followed by a shifter driven by the count. The selection now comes from the
+  decisions sorted by a 19-pair network of six AND-OR levels, rotated by the pointer; the count
+  still feeds the pointer and code registers. Yosys proved the two designs equal, and dwa_tb
+  passes: 4.70 ns, slack 0.30 ns. The d_cosim output buffers now carry 4.7 ns.
+- **Slack -7.5 ns from the enables, and a six-minute flow run.** The first constraints gave
+  dwa_en and dither_en a 25 ns input delay, after the 19.5 ns by which the selection must be
+  ready, and repair_timing spent most of the run on that path. They are static pins, now
+  budgeted at 5 ns as if from a register on clk.
+- **The reset test cannot see a missing reset on a register that only ever loads a constant.**
+  Without its reset, ``started`` is replaced by a constant in synthesis, so no unknown reaches the
+  outputs and the function changes silently (the hold of four units after reset). Such registers
+  are checked by reading the RTL; removing the reset of ``turn``, ``code`` or ``pointer`` gives
+  408, 156 and 8 unknowns.
+- **Planted faults went stale when the files that they patch changed.** ``dwa_no_wrap`` and
+  ``cosim_delay_in_model`` no longer applied after the selection was rewritten, and
+  ``unbootstrapped_switch`` patched the array's schematic, which no bench simulates once the array
+  is drawn (its run stopped at the start, ci). Each is now rewritten with the change it tests and
+  tried on a copy: 116,488 failures, 37 slips, and 56.8 kohm on the input switch with the
+  bootstrap's lift device on vss.
+
 Quantizer
 ---------
 
@@ -117,6 +139,30 @@ DAC array layout
 - **Quantizer thresholds 9 to 20% outward at ss, -40 C, resistors and capacitors low (crossed
   corners; not fixed).** The outer two fall outside their search windows. Not the reference
   settling, which the wider sampling pfet fixed. Listed in ``signoff/pending``.
+
+Model and its benches
+---------------------
+
+- **The model never left reset in Icarus, so its codes differed from Verilator's.** The runner
+  started rst_n at 0 as an initial value; Icarus sees no falling edge there, and the registers
+  stayed unknown. The runner now drives rst_n high, low and high, and both simulators give the
+  same codes over 2^18 cycles.
+- **The whole-circuit command bench read err_pct 149% with every code 0 (modulator, tt).** Its deck
+  included the top level, whose d_cosim model names its library by ``$ROOT``; signoff fills that
+  in only in the decks that it writes itself. ngspice printed that it could not load the library
+  and went on without the logic. The bench now writes its deck with the includes in place and
+  ``$ROOT`` filled in, and fails on a library that does not load.
+- **Block figures rejected the planted fault c_int2_one_unit instead of passing it to the model.**
+  Their range checks were windows around the design (C_int2 150 to 400 fF). They are now physical
+  bounds, which catch a wrong sign or unit, and the model row takes the fault: 55.4 dB against
+  56 dB at tt.
+- **Block figures differed by up to 0.7 mV in comparator offset with and without
+  ``ngbehavior=hsa``.** Their decks ran with ngspice's defaults, where signoff's deck runs use its
+  own settings. The block-figure and whole-circuit command benches now write the same
+  ``.spiceinit`` as signoff's deck runs.
+- **Comparator offsets in place took two cycles either side of each tap at first, 8.6 mV apart at
+  the latch.** The latch's response bends over that span and left about 0.5 mV of error. A second
+  pass places each comparator within about 2 mV of its trip.
 
 Benches
 -------
