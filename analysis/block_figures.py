@@ -281,8 +281,25 @@ def trip_point(first, second):
     excess2 = second["latch"] - second["gate"]
     r1, r2 = first["response"][j], second["response"][j]
     if (r2 - r1) * (excess2 - excess1) <= 0:
-        raise FiguresError("quantizer: latch response not monotonic in the input")
+        return None
     return excess2 - r2 * (excess2 - excess1) / (r2 - r1), READ_NS[j]
+
+
+def extrapolated_trip(second, slopes):
+    """Trip point from the cycle near the trip and the other comparators' slopes.
+
+    Used where pass 2 landed on the same side as pass 1 and as close, so that the two cycles
+    give no secant: the comparator's own response at a read time is divided by the median slope
+    of the comparators whose secant held, at that read time.
+    """
+    ok = np.abs(second["response"]) <= LINEAR_V
+    if not ok.any() or not slopes:
+        raise FiguresError("quantizer: no secant and no slope to extrapolate a trip point")
+    j = np.where(ok)[0][-1]
+    slope = float(np.median([row[j] for row in slopes]))
+    if not slope > 0:
+        raise FiguresError("quantizer: the comparators' slopes are not positive")
+    return second["latch"] - second["gate"] - second["response"][j] / slope
 
 
 # OTAS
@@ -405,11 +422,21 @@ def quantizer_figures(folder, header, netlist, vdd):
     rows = cycle_readings(load_wrdata(os.path.join(folder, "quantizer.txt")), len(tested),
                           tested, vdd)
     # cycle 0 is the lead-in, cycle 1 the slope calibration, 2 to 9 pass 1, 10 to 17 pass 2
+    trips = [trip_point(rows[2 + k], rows[10 + k]) for k in range(8)]
+    slopes = []
+    for k in range(8):
+        first, second = rows[2 + k], rows[10 + k]
+        if trips[k] is not None:
+            slopes.append((second["response"] - first["response"])
+                          / ((second["latch"] - second["gate"]) - (first["latch"] - first["gate"])))
     offsets = []
     bounded = 0
     for k in range(8):
         first, second = rows[2 + k], rows[10 + k]
-        offset, _ = trip_point(first, second)
+        if trips[k] is None:
+            offset = extrapolated_trip(second, slopes)
+        else:
+            offset, _ = trips[k]
         # The decision of the cycle near the trip bounds the fit: where they disagree, the trip
         # lies between the fit and that cycle's input, which is then taken.
         excess = second["latch"] - second["gate"]
