@@ -129,9 +129,12 @@ def main():
         counts[model][0] += 1
         counts[model][1] += area
     for model, (count, area) in sorted(counts.items()):
+        if area == 0:
+            rows.append((model, 0.0, "no kit devices (XSPICE in the benches): the flow's die area counts"))
+            continue
         rows.append((model, area, f"estimate, {count} instance{'s' if count > 1 else ''}"))
     total = sum(area for _, area, _ in rows)
-    rows.append(("total", total, "drawn array plus estimates"))
+    rows.append(("total", total, "drawn array plus estimates, without the logic"))
     print(f"{'block':<12} {'area_um2':>10}  note")
     for name, area, note in rows:
         print(f"{name:<12} {area:>10.0f}  {note}")

@@ -32,6 +32,8 @@ def rows_of_configurations():
 
 def source(row):
     bench = row["figure"].split(".")[0]
+    if row["figure"].startswith("model.comparator_offset"):
+        return "transistors, schematic (the model bench's block figures)"
     if bench == "model":
         return "model"
     if bench in ("dwa_tb", "dwa_reset", "cosim"):
@@ -73,9 +75,9 @@ def main():
             if not found:
                 worst[corner] = ""
             elif "max" in row:
-                worst[corner] = f"{max(found):.4g}"
+                worst[corner] = f"{max(found):.5g}"
             else:
-                worst[corner] = f"{min(found):.4g}"
+                worst[corner] = f"{min(found):.5g}"
         if measured is None:
             worst = {corner: "not measured" if corner == "tt" else "" for corner in CORNERS}
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")

@@ -22,7 +22,22 @@ Performance
 
 At -6 dBFS with a tone near a fifth of the band, untrimmed:
 
-@@PERFORMANCE@@
+=============================  =============  ===========  ==========  ===============
+Figure                         Fast mode      Low power    Limit       From
+=============================  =============  ===========  ==========  ===============
+Sampling rate                  20 MHz         5 MHz
+OSR, band                      16, 625 kHz    32, 78 kHz
+SNDR, worst corner and sample  59.5 dB        71.2 dB      56 / 68 dB  model
+SFDR, DWA on, worst            80.0 dB        92.1 dB      74 dB       model
+SNDR, ideal loop               61.2 dB        76.2 dB                  model
+Peak SNDR, tt, at -1.5 dBFS    65.0 dB        76.8 dB                  model
+Decimated error against input  0.13 to 0.22%  0.105% (tt)  1%          transistors
+Supply current, tt             1.356 mA       0.355 mA     3.2 / 1 mA  transistors
+Settling of v1 to 0.1%, worst  15.2 ns                     20 ns       extracted array
+=============================  =============  ===========  ==========  ===============
+
+The decimated error is the sinc-squared, decimate-by-16 output of the whole circuit against the
+same filter on its input, over 256 cycles of a slow -6 dBFS sine, in % of full scale.
 
 Pins
 ----
@@ -76,24 +91,54 @@ fixed-seed mismatch samples at each corner. A stretch row gates nothing.
 Supply current
 --------------
 
-@@CURRENT@@
+Supply current from vdd, averaged over the 256 measured cycles of the whole-circuit runs with a
+-6 dBFS input (transistors, extracted array, run ci). References, vcm and the bias current come
+from the bench and are not counted.
+
+==========  ==========  ==========  ==========  ==========  ==========
+Mode        tt          ss_cold     ss_hot      ff_hot      Limit (tt)
+==========  ==========  ==========  ==========  ==========  ==========
+fast        1.356 mA    1.272 mA    1.367 mA    1.437 mA    3.2 mA
+low power   0.355 mA    not run     not run     not run     1.0 mA
+==========  ==========  ==========  ==========  ==========  ==========
+
+The specification sets supply current at tt only, and low-power mode runs whole at tt only,
+because its run is four times longer.
 
 Area
 ----
 
 The DAC array is drawn and its area is the bounding box of its GDS. Every other block is an
 estimate from its devices' drawn areas with their margins, doubled for wiring inside the block
-(``analysis/area.py``); the DWA logic's area is the flow's core area. Nothing but the array is
-drawn.
+(``analysis/area.py``). The DWA logic's area is the die of the flow's routed block (run ci),
+whose cells take 2,369 um^2. Only the array and the logic are laid out.
 
-@@AREA@@
+===========  =========  =====================================================
+Block        um^2       Basis
+===========  =========  =====================================================
+dac_array    16,179     drawn, 184.9 x 87.5 um (GDS bounding box)
+ota          19,794     estimate, two OTAs
+comparator   8,152      estimate, eight comparators
+bias         7,588      estimate
+int_caps     4,635      estimate
+summer       2,937      estimate
+rotation     2,052      estimate
+bootstrap    1,777      estimate, two
+ladder       1,085      estimate
+phase_gen    885        estimate
+dac_driver   369        estimate, eight
+dwa logic    6,790      die area of the stock flow at 30% utilization (routed)
+total        72,242     about 0.072 mm^2, mostly estimated
+===========  =========  =====================================================
+
+The estimates count no wiring between blocks, no guard rings and no supply decoupling.
 
 Model
 -----
 
-``model/shimra_model.sv`` is a real-number model of the loop, one sampling cycle per clock. At each
-corner and mismatch sample the model bench first simulates the blocks (``analysis/block_figures.py``)
-and takes from them:
+``model/shimra_model.sv`` is a real-number model of the loop, one sampling cycle per clock. At
+each corner and mismatch sample the model bench first simulates the blocks
+(``analysis/block_figures.py``) and takes from them:
 
 - each OTA's DC gain, loop-gain unity frequency in its phase-2 configuration with its real load,
   slew rate and output range, in both modes;
@@ -111,16 +156,36 @@ The model then runs 2^18 cycles in Verilator (about 1.2 s; Icarus took 31 s for 
 and gives the same codes) and ``analysis/spectrum.py`` takes SNDR and SFDR with a Blackman-Harris
 window on a coherent tone. The ideal loop, with every error off, is printed beside it.
 
-Block figures at tt, nominal devices (run @@RUN_MODEL@@):
+Block figures at tt with nominal devices (run records, below):
 
-@@FIGURES@@
+=========================================  ===========  ===========  ===========  ===========
+Figure                                     OTA1 fast    OTA1 low     OTA2 fast    OTA2 low
+                                                        power                     power
+=========================================  ===========  ===========  ===========  ===========
+DC gain (dB)                               65.4         66.6         65.4         66.6
+loop-gain unity frequency, phase 2 (MHz)   78.3         27.3         57.4         20.1
+slew rate (V/us)                           153          44           110          38
+output range, gain halved (V, diff.)       0.89         0.99         0.89         0.98
+input noise, white (nV/rtHz)               13.0         18.9         18.4         26.7
+input noise in the loop bandwidth (uV)     144          124          174          150
+=========================================  ===========  ===========  ===========  ===========
+
+- Summer gain from x to the latch 0.1434, weights 1 : 2.500 : 0.625, dither at most 24.8 mV
+  referred to x.
+- DAC units 127.48 to 127.49 fF as extracted, C_int1 1248 fF, C_s2 499 fF, C_int2 250 fF.
+- Comparator offsets in place at nominal, -0.55 to 0.45 mV at the latch; with mismatch, 1.36
+  to 5.68 mV rms over the eight comparators of a sample (32 samples, run ci).
+- kT/C noise 127.5 uV rms at x per sample; the ladder makes 9.1 nV/rtHz at a tap, so its poly
+  resistors make noise in ``.noise``.
 
 Agreement with the transistors
 ------------------------------
 
-The ``modulator`` bench runs the whole circuit, then the model at the same corner on the same input
-samples (the input at each recorded clk_out edge). The sinc-squared, decimate-by-16 outputs of
-both, aligned for the output register, differ by at most @@AGREE@@ over the 256 measured cycles.
+The ``modulator`` bench runs the whole circuit, then the model at the same corner on the same
+input samples (the input at each recorded clk_out edge). The sinc-squared, decimate-by-16 outputs of
+both are aligned for the output register and compared over the 256 measured cycles. They differ
+by at most 0.195% of full scale at every corner (run ci, limit 0.5%). That is two steps of the
+decimated output, whose levels lie 0.098% apart.
 
 Long records
 ------------
@@ -156,9 +221,34 @@ The DAC array as drawn (``layout/dac_array.py``).
 Not met
 -------
 
-@@NOTMET@@
+These rows stand in ``signoff/pending`` with their reasons.
+
+- **Comparator offset** (project row, at most 1.67 mV): 1.36 to 5.68 mV rms over the eight
+  comparators in place, 32 samples. Three attempts are recorded in ``doc/failures.rst``. The
+  rotation turns the offsets into shaped noise, and the model's SFDR rows hold with them.
+- **Swing of v2 with dither on** (model, every sample, at most 0.3 V): 0.365 V worst, at ff_hot
+  on the sample whose comparators have 5.7 mV rms offset; 0.344 V at ss_hot and 0.337 V at tt.
+  The dither and the rotated offsets add to the quantization error that v2 carries. In the model,
+  the coefficient set c1 = 0.7, c2 = 1.79, a1 = 2.86, a2 = 0.8 brings a tt sample that reads
+  0.309 V to 0.239 V. That set is not built.
+- **Both swings with dither on, transistors** (ss_hot, two samples): swing1 0.269 and 0.377 V,
+  swing2 0.352 and 0.366 V, with err_pct 0.365% and 0.486% and no DAC slip. This has the same
+  cause and the same fix.
+- **Stretch rows**, which gate nothing: the DWA gain over plain thermometer selection is
+  -1.7 to +1.7 dB against 10 dB. With 127 fF units the thermometer DAC's harmonics are already near
+  -80 dBc. Low-power SNDR is 71.2 dB at worst against the 72 dB stretch.
+- **Quantizer thresholds at the crossed corner** ss, 1.71 V, -40 C with resistors and capacitors
+  low sit 9 to 20% outward (``doc/crossed_corners.rst``). The cause is not found.
 
 Runs
 ----
 
-@@RUNS@@
+- **ci**: ``.ci/run`` on a clean clone of main (316fb53, 2026-12-20) with an empty HOME, which
+  runs ``signoff run`` on ``signoff/dac_array.toml`` and ``signoff/shimra.toml`` at every corner.
+  The results table, the model's corner figures, the agreement and the supply current come from
+  it.
+- **records**: ``make records`` on the same sources: the model bench at tt with nominal devices,
+  then ``analysis/model_records.py``. It made the block-figure table, the long records and the
+  model plots.
+- **work**: ``signoff sim signoff/shimra.toml modulator --corner tt`` and ``settle --corner tt``
+  on the same circuit. They made the two transistor plots.

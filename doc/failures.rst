@@ -184,11 +184,16 @@ Whole circuit
 -------------
 
 - **Swings over 0.3 V with dither on and two mismatch samples (modulator_dither, ss_hot; not
-  fixed).** swing2 0.340 and 0.364 V, swing1 0.268 and 0.369 V on the final circuit (0.357 and
-  0.397, 0.291 and 0.309 V before the last driver and comparator changes). The rotated comparator offsets and the dither add to the quantization
-  error that both integrators carry, as design review R13 foresaw. Its fix, the coefficient set
-  c1 = 0.7, c2 = 1.79, a1 = 2.86, a2 = 0.8, changes int_caps, the summer and the ladder, and is
-  not built yet. Listed in ``signoff/pending``.
+  fixed).** swing2 0.352 and 0.366 V and swing1 0.269 and 0.377 V on the final circuit (ci
+  run). Earlier runs gave 0.340 and 0.364 V, and 0.268 and 0.369 V, before the flow's logic
+  delay; before the last driver and comparator changes they gave 0.357 and 0.397 V, and 0.291
+  and 0.309 V. The model shows the same on v2 with dither on: 0.365 V worst over 32 samples, and
+  8 samples over 0.3 V. Those samples are the ones whose comparators have 4.5 to 5.7 mV rms offset
+  in place. The rotated offsets and the dither add to the quantization error that both
+  integrators carry, as design review R13 foresaw. Its fix is the coefficient set c1 = 0.7,
+  c2 = 1.79, a1 = 2.86, a2 = 0.8. In the model that set brings the tt sample that reads 0.309 V
+  to 0.239 V, and halving the dither brings it to 0.284 V. The set changes int_caps, the summer
+  and the ladder, and is not built yet. Listed in ``signoff/pending``.
 
 - **First whole run at tt stopped by its 45-minute time-out.** One fast-mode run takes 50
   minutes of CPU on the schematic (about 6 s a sampling cycle, 450 time points a cycle). The
