@@ -93,6 +93,7 @@ dwa_logic      strobe dither_en dwa_en rst_n clk_out level0..level7 select0..sel
   (2j - 7) x 0.1 V referred to the summer's differential input. The logic moves r, taken from
   its LFSR, only while the strobe is high.
 - ``dwa_logic`` (``spice/dwa_logic.spice``, XSPICE only, included by the top level): the
-  bridges, d_cosim at 1 ps and the output buffers that carry the logic's delay. It counts the
-  ``out`` bits, so the rotation needs no unscrambling. From reset until the first rising
-  ``clk_out`` it drives four units from unit 0 and registers code 4.
+  bridges, d_cosim at 1 ps and the output buffers that carry the flow's slow-corner decision
+  delay, 4.7 ns. It counts the ``out`` bits for the pointer and the code, and selects the units
+  from the sorted bits, so neither a bubble nor the rotation needs unscrambling. From reset until
+  the first rising ``clk_out`` it drives four units from unit 0 and registers code 4.
