@@ -23,9 +23,19 @@ BOLTZMANN = 1.380649e-23
 # its two cycles. The first cut interpolated pairs 8.6 mV either side of each tap: the latch's
 # response bends enough over that span to leave 0.5 mV of error, against 0.05 mV from a point
 # within 2 mV of the trip.
-# the settings of signoff's own deck runs and of [spice] init in signoff/shimra.toml
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
-             "set xtrtol=7"]
+# SIMULATOR SETTINGS
+# The lines that signoff writes into the .spiceinit of its own deck runs, then the [spice] init
+# lines of the configuration, so that these decks run as the deck benches do.
+SIGNOFF_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
+def spice_init():
+    import tomllib
+    configuration = tomllib.loads(open(os.path.join(ROOT, "signoff", "shimra.toml")).read())
+    return SIGNOFF_INIT + list(configuration["spice"]["init"])
+
+
+SPICEINIT = spice_init()
 
 CALIBRATION_V = 0.006
 CLAMP_V = 0.025
@@ -421,7 +431,8 @@ def quantizer_figures(folder, header, netlist, vdd):
     _, cpu = run_deck(deck)
     rows = cycle_readings(load_wrdata(os.path.join(folder, "quantizer.txt")), len(tested),
                           tested, vdd)
-    # cycle 0 is the lead-in, cycle 1 the slope calibration, 2 to 9 pass 1, 10 to 17 pass 2
+    # cycle 0 settles, cycle 1 calibrates the slope, cycles 2 to 9 put comparator k on its tap,
+    # cycles 10 to 17 put it near its trip
     trips = [trip_point(rows[2 + k], rows[10 + k]) for k in range(8)]
     slopes = []
     for k in range(8):

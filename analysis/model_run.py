@@ -12,8 +12,11 @@ SENTINEL = 271828.0
 FULL_SCALE = 0.8
 UNITS = 8
 
-# sampling period and phase 2 less both non-overlap gaps, fast and low-power mode
+# sampling period, fast and low-power mode
 PERIOD = {"fast": 50e-9, "lowpower": 200e-9}
+# Phase 2 loses its two non-overlap gaps and the delay of p2d to the settling time. phase_gaps
+# reads each gap at 0.42 to 0.69 ns and p2d 0.47 to 0.73 ns after p2 over the corners (ci), so
+# 2 ns covers all three at every corner.
 GAPS = 2e-9
 
 

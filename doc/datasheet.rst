@@ -140,8 +140,9 @@ Model
 each corner and mismatch sample the model bench first simulates the blocks
 (``analysis/block_figures.py``) and takes from them:
 
-- each OTA's DC gain, loop-gain unity frequency in its phase-2 configuration with its real load,
-  slew rate and output range, in both modes;
+- each OTA's DC gain, loop-gain unity frequency in its phase-2 configuration with its load,
+  slew rate and output range, in both modes (the load is the schematic's kit capacitors and
+  switches, as in the ``loop`` bench, not the extracted array);
 - each comparator's offset in place, with the summer, the ladder and the rotation matrix;
 - the summer's gain and weights and the dither step;
 - the sixteen unit capacitances of the extracted array with the sample's mismatch, and C_int1,
