@@ -160,6 +160,18 @@ Model and its benches
   ``ngbehavior=hsa``.** Their decks ran with ngspice's defaults, where signoff's deck runs use its
   own settings. The block-figure and whole-circuit command benches now write the same
   ``.spiceinit`` as signoff's deck runs.
+- **Block figures stopped at ss_hot sample 3 and ss_cold sample 7 ("latch response not monotonic
+  in the input").** For one comparator of each, the second cycle landed on the same side of the
+  trip as the first, and almost at the same input (-2.54 against -2.48 mV), so the two gave no
+  secant. Such a trip is now extrapolated from that cycle's response and the median slope of the
+  other comparators, and it must still agree with that cycle's decision. On the comparators whose
+  secant holds, the extrapolation differs from it by up to 1.55 mV, so the fallback is coarse; it
+  served in 2 of 33 runs.
+- **OTA decks of the block figures stopped at their first time point or hung.** A 1 F and 1 GH
+  noise circuit in the transient deck, and linear E-sources in the level shifts, stopped the
+  transient ("timestep too small"); operating points at reltol 1e-6 failed or took 10 minutes. The
+  slew deck is now separate, only the output-range deck uses E-sources, and the range is a DC
+  sweep at reltol 1e-4 (within 0.2% of the AC method).
 - **Comparator offsets in place took two cycles either side of each tap at first, 8.6 mV apart at
   the latch.** The latch's response bends over that span and left about 0.5 mV of error. A second
   pass places each comparator within about 2 mV of its trip.

@@ -50,16 +50,16 @@ run that made it. In short, from run ci (`.ci/run` on a clean clone of main at 3
 | SNDR, fast mode, every corner and sample (`sndr_fast`) | at least 56 dB | 59.5 dB worst (ideal loop 61.2 dB) | model |
 | SNDR, low-power mode (`sndr_lowpower`) | at least 68 dB | 71.2 dB worst (ideal loop 76.2 dB) | model |
 | SFDR, fast mode, DWA on (`sfdr_fast`) | at least 74 dB | 80.0 dB worst | model |
-| model against transistors (`agreement`) | at most 0.5% | 0.195% at every corner | model and transistors |
-| decimated error, fast mode (`function_corners`) | at most 1% | 0.13% to 0.22% | transistors |
-| decimated error, low power (`function_lowpower`) | at most 1% | 0.105% at tt | transistors |
-| supply current, fast / low power (`idd_fast`, `idd_lowpower`) | 3.2 / 1.0 mA | 1.356 / 0.355 mA at tt | transistors |
+| model against transistors (`agreement`) | at most 0.5% | 0.195% at every corner | model against transistors, extracted array |
+| decimated error, fast mode (`function_corners`) | at most 1% | 0.13% to 0.22% | transistors, extracted array |
+| decimated error, low power (`function_lowpower`) | at most 1% | 0.105% at tt | transistors, extracted array |
+| supply current, fast / low power (`idd_fast`, `idd_lowpower`) | 3.2 / 1.0 mA | 1.356 / 0.355 mA at tt | transistors, extracted array |
 | v1 settling to 0.1% (`settle`) | at most 20 ns | 15.2 ns worst (ss_hot) | extracted array |
 | DWA logic, slow corner (`decision_to_dac`, `slack_slow`, `slack_fast`) | 5 ns, 0, 0 | 4.70 ns, +0.30 ns, +0.21 ns | routed logic |
 | reset test (`reset_unknowns`) | 0 | 0 in 511,840 bit checks | gate-level logic |
 | comparator offset in place (`comparator_offset`) | at most 1.67 mV | **1.36 to 5.68 mV rms, not met** | transistors, schematic |
 | v2 swing with dither, model (`swing2_model_dither`) | at most 0.3 V | **0.365 V worst, not met** | model |
-| swings with dither, transistors (`swing1_dither`, `swing2_dither`) | at most 0.3 V | **swing1 0.269 and 0.377 V, swing2 0.352 and 0.366 V, not met** | transistors |
+| swings with dither, transistors (`swing1_dither`, `swing2_dither`) | at most 0.3 V | **swing1 0.269 and 0.377 V, swing2 0.352 and 0.366 V, not met** | transistors, extracted array |
 
 Every row, corner by corner, is in [doc/results.rst](doc/results.rst), made by `make results`
 from the values of run ci. What is not met stands in `signoff/pending`, with its reason.
