@@ -42,8 +42,8 @@ CLAMP_V = 0.025
 V1_PASS2 = [0.0] * 8
 V2_PASS2 = [0.0] * 8
 DITHER_PASS2 = [0] * 8
-NOMINAL_GAIN = 0.143
-NOMINAL_WEIGHTS = (2.5, 0.625, 0.025)
+NOMINAL_GAIN = 0.127
+NOMINAL_WEIGHTS = (3.0, 1.0, 0.025)
 # Placement reads each latch at the time comparator 0's larger response reaches PLACE_V; the
 # final fit takes the latest read time at which both of a comparator's responses are within
 # LINEAR_V, from READ_NS.

@@ -30,10 +30,10 @@ def ideal():
            "noise_v2_per_hz": 0.0, "noise_rms_v": 0.0}
     return {
         "ota1": {"fast": ota, "lowpower": ota}, "ota2": {"fast": ota, "lowpower": ota},
-        "summer_weights": [1.0, 2.5, 0.625], "dither_weight": 0.025,
+        "summer_weights": [1.0, 3.0, 1.0], "dither_weight": 0.025,
         "threshold_error_v": [0.0] * UNITS,
         "unit_cap_f": {"p": [125e-15] * UNITS, "n": [125e-15] * UNITS},
-        "c_int1_f": 1.25e-12, "c_s2_f": 0.5e-12, "c_int2_f": 0.25e-12, "ktc_rms_v": 0.0,
+        "c_int1_f": 1.5e-12, "c_s2_f": 0.375e-12, "c_int2_f": 0.25e-12, "ktc_rms_v": 0.0,
     }
 
 

@@ -33,7 +33,7 @@ rrefn refnsource refn 10
 crefn refn 0 1n
 
 * CONFIGURATION 1: OTA1, PHASE 2
-* C_s (eight units) from refn to the summing node, C_int1 (ten units) in feedback.
+* C_s (eight units) from refn to the summing node, C_int1 (twelve units) in feedback.
 ibias1 vdd ibias1 10u
 xbias1 ibias1 lowpower vcmi1 vbp1 vbpc1 vbnc1 vbn1 vdd vss bias
 vcmsource1 vcmsource1 0 0.9
@@ -51,8 +51,8 @@ lfb1p b1p fb1p 1e9
 vshift1p fb1p in1n 0.55
 lfb1n b1n fb1n 1e9
 vshift1n fb1n in1p 0.55
-xcint1p in1n b1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=10
-xcint1n in1p b1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=10
+xcint1p in1n b1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=12
+xcint1n in1p b1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=12
 cwireout1p b1p 0 0.1p
 cwireout1n b1n 0 0.1p
 xnext1p b1p next1p high low vdd vss gate $ summer and C_s2 switches, off
@@ -71,8 +71,8 @@ xref1p plate1p high refn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 
 xref1n plate1n high refn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * CONFIGURATION 2: OTA1, PHASE 1
-* Array parked on vcmi; output drives C_s2 (four units, far plate on vcmi) and the summer's 2.5 Cx,
-* whose far plate is the summing node with Cx, 0.625 Cx and eight comparator inputs on it. The
+* Array parked on vcmi; output drives C_s2 (three units, far plate on vcmi) and the summer's 3 Cx,
+* whose far plate is the summing node with Cx, Cx and eight comparator inputs on it. The
 * summing nodes take their DC through inductors.
 ibias2 vdd ibias2 10u
 xbias2 ibias2 lowpower vcmi2 vbp2 vbpc2 vbnc2 vbn2 vdd vss bias
@@ -91,22 +91,22 @@ lfb2p b2p fb2p 1e9
 vshift2p fb2p in2n 0.55
 lfb2n b2n fb2n 1e9
 vshift2n fb2n in2p 0.55
-xcint2p in2n b2p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=10
-xcint2n in2p b2n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=10
+xcint2p in2n b2p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=12
+xcint2n in2p b2n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=12
 cwireout2p b2p 0 0.1p
 cwireout2n b2n 0 0.1p
 xsample2p b2p cs2top2p high low vdd vss gate
 xsample2n b2n cs2top2n high low vdd vss gate
-xcs2p cs2top2p cs2bottom2p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
-xcs2n cs2top2n cs2bottom2n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
+xcs2p cs2top2p cs2bottom2p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=3
+xcs2n cs2top2n cs2bottom2n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=3
 xpark2p cs2bottom2p high vcmi2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpark2n cs2bottom2n high vcmi2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsummer2p b2p v1plate2p high low vdd vss gate
 xsummer2n b2n v1plate2n high low vdd vss gate
-xcv12p v1plate2p summing2p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
-xcv12n v1plate2n summing2n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
-csumming2p summing2p 0 0.475p
-csumming2n summing2n 0 0.475p
+xcv12p v1plate2p summing2p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=6
+xcv12n v1plate2n summing2n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=6
+csumming2p summing2p 0 0.57p
+csumming2n summing2n 0 0.57p
 lsumming2p summing2p vcm2 1e9
 lsumming2n summing2n vcm2 1e9
 cwirein2p in2p 0 0.05p
@@ -151,13 +151,13 @@ xtop3p in3n high cs2bottom3p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 
 xtop3n in3p high cs2bottom3n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpark3p cs2bottom3p low vcmi3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpark3n cs2bottom3n low vcmi3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcs23p cs2top3p cs2bottom3p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
-xcs23n cs2top3n cs2bottom3n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
+xcs23p cs2top3p cs2bottom3p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=3
+xcs23n cs2top3n cs2bottom3n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=3
 xtovcm3p cs2top3p vcm3 high low vdd vss gate
 xtovcm3n cs2top3n vcm3 high low vdd vss gate
 
 * CONFIGURATION 4: OTA2, PHASE 1
-* C_s2 parked; output drives the summer's 0.625 Cx, whose summing node holds Cx, 2.5 Cx and the
+* C_s2 parked; output drives the summer's Cx, whose summing node holds Cx, 3 Cx and the
 * comparator inputs.
 ibias4 vdd ibias4 10u
 xbias4 ibias4 lowpower vcmi4 vbp4 vbpc4 vbnc4 vbn4 vdd vss bias
@@ -182,10 +182,10 @@ cwireout4p b4p 0 0.1p
 cwireout4n b4n 0 0.1p
 xsummer4p b4p v2plate4p high low vdd vss gate
 xsummer4n b4n v2plate4n high low vdd vss gate
-xcv24p v2plate4p summing4p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=1
-xcv24n v2plate4n summing4n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=1
-csumming4p summing4p 0 0.85p
-csumming4n summing4n 0 0.85p
+xcv24p v2plate4p summing4p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=2
+xcv24n v2plate4n summing4n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=2
+csumming4p summing4p 0 1.08p
+csumming4n summing4n 0 1.08p
 lsumming4p summing4p vcm4 1e9
 lsumming4n summing4n vcm4 1e9
 cwirein4p in4p 0 0.05p
@@ -194,8 +194,8 @@ xtop4p in4n low cs2bottom4p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 a
 xtop4n in4p low cs2bottom4n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpark4p cs2bottom4p high vcmi4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpark4n cs2bottom4n high vcmi4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcs24p cs2top4p cs2bottom4p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
-xcs24n cs2top4n cs2bottom4n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
+xcs24p cs2top4p cs2bottom4p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=3
+xcs24n cs2top4n cs2bottom4n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=3
 xtovcm4p cs2top4p vcm4 high low vdd vss gate
 xtovcm4n cs2top4n vcm4 high low vdd vss gate
 

@@ -1,6 +1,6 @@
 * Shimra first integrator settling after a full DAC step
 * x = +0.4 V is sampled in phase 1 and two units go to refp in phase 2 (y = -0.4 V), so the 0.8 V
-* transfer moves v1 from 0 to c1 x 0.8 = 0.64 V. The clock stops in that phase 2 so that its final
+* transfer moves v1 from 0 to c1 x 0.8 = 0.533 V. The clock stops in that phase 2 so that its final
 * value is known.
 .param load_scale=1
 .param clock_period=25n
@@ -72,8 +72,8 @@ xcomparator4 sump sumn t4 t3 strobe level4 levelb4 vdd 0 comparator
 xcomparator5 sump sumn t5 t2 strobe level5 levelb5 vdd 0 comparator
 xcomparator6 sump sumn t6 t1 strobe level6 levelb6 vdd 0 comparator
 xcomparator7 sump sumn t7 t0 strobe level7 levelb7 vdd 0 comparator
-cwirep o1p 0 {50f + (load_scale - 1) * 0.85p}
-cwiren o1n 0 {50f + (load_scale - 1) * 0.85p}
+cwirep o1p 0 {50f + (load_scale - 1) * 0.9p}
+cwiren o1n 0 {50f + (load_scale - 1) * 0.9p}
 cwire_s1p s1p 0 15f
 cwire_s1n s1n 0 15f
 

@@ -7,17 +7,19 @@ the estimated wire loads. This page gives the ports and the levels that the bloc
 Loop
 ----
 
-The loop follows the plan with the second review's coefficients: c1 = 0.8, c2 = 2, a1 = 2.5,
-a2 = 0.625, so a1 c1 = 2 and a2 c1 c2 = 1 and the NTF stays (1 - z^-1)^2. The smaller c1 keeps
-both integrators inside 0.3 V with dither and comparator offset (see ``design_review.rst``).
+The loop takes the coefficients c1 = 2/3, c2 = 1.5, a1 = 3, a2 = 1, so a1 c1 = 2 and
+a2 c1 c2 = 1 and the NTF stays (1 - z^-1)^2. With c1 = 0.8 and c2 = 2 the dither and the
+comparators' offsets carried v2 to 0.365 V (design review R13); c1 c2 = 1 in place of 1.6 scales
+the quantization error that v2 carries by 0.625, and the weights stay whole numbers of units
+(see ``design_review.rst``).
 
 ============================  =========================  ======================================
 Element                       Value per side             Why
 ============================  =========================  ======================================
 DAC unit (cap_mim_m3_1)       7.75 x 7.75 um, 125 fF     eight units form C_s = 1 pF
-C_int1                        ten units, 1.25 pF         c1 = 0.8
-C_s2, C_int2                  four units, two units      c2 = 2
-Summer                        Cx : 2.5 Cx : 0.625 Cx     x, v1, v2
+C_int1                        twelve units, 1.5 pF       c1 = 2/3
+C_s2, C_int2                  three units, two units     c2 = 1.5
+Summer                        Cx : 3 Cx : Cx             x, v1, v2
 Dither                        Cx/48 and Cx/96            +-LSB/8 at most, four levels
 ============================  =========================  ======================================
 

@@ -118,17 +118,17 @@ Block        um^2       Basis
 ===========  =========  =====================================================
 dac_array    16,179     drawn, 184.9 x 87.5 um (GDS bounding box)
 ota          19,794     estimate, two OTAs
-comparator   8,152      estimate, eight comparators
+comparator   8,320      estimate, eight comparators
 bias         7,588      estimate
-int_caps     4,635      estimate
-summer       2,937      estimate
+int_caps     4,908      estimate
+summer       3,466      estimate
 rotation     2,052      estimate
 bootstrap    1,777      estimate, two
-ladder       1,085      estimate
+ladder       1,128      estimate
 phase_gen    885        estimate
 dac_driver   369        estimate, eight
 dwa logic    6,790      die area of the stock flow at 30% utilization (routed)
-total        72,242     about 0.072 mm^2, mostly estimated
+total        73,256     about 0.073 mm^2, mostly estimated
 ===========  =========  =====================================================
 
 The estimates count no wiring between blocks, no guard rings and no supply decoupling.
@@ -164,19 +164,19 @@ Figure                                     OTA1 fast    OTA1 low     OTA2 fast  
                                                         power                     power
 =========================================  ===========  ===========  ===========  ===========
 DC gain (dB)                               65.4         66.6         65.4         66.6
-loop-gain unity frequency, phase 2 (MHz)   78.3         27.3         57.4         20.1
-slew rate (V/us)                           153          44           110          38
+loop-gain unity frequency, phase 2 (MHz)   82.7         28.8         66.4         23.6
+slew rate (V/us)                           141          41           102          35
 output range, gain halved (V, diff.)       0.89         0.99         0.89         0.98
 input noise, white (nV/rtHz)               13.0         18.9         18.4         26.7
-input noise in the loop bandwidth (uV)     144          124          174          150
+input noise in the loop bandwidth (uV)     148          127          187          162
 =========================================  ===========  ===========  ===========  ===========
 
-- Summer gain from x to the latch 0.1434, weights 1 : 2.500 : 0.625, dither at most 24.8 mV
+- Summer gain from x to the latch 0.1274, weights 1 : 3.000 : 1.000, dither at most 24.8 mV
   referred to x.
-- DAC units 127.48 to 127.49 fF as extracted, C_int1 1248 fF, C_s2 499 fF, C_int2 250 fF.
-- Comparator offsets in place at nominal, -0.55 to 0.45 mV at the latch; with mismatch, 1.36
+- DAC units 127.48 to 127.49 fF as extracted, C_int1 1498 fF, C_s2 374 fF, C_int2 250 fF.
+- Comparator offsets in place at nominal, -0.47 to 0.48 mV at the latch; with mismatch, 1.36
   to 5.68 mV rms over the eight comparators of a sample (32 samples, run ci).
-- kT/C noise 127.5 uV rms at x per sample; the ladder makes 9.1 nV/rtHz at a tap, so its poly
+- kT/C noise 127.5 uV rms at x per sample; the ladder makes 9.7 nV/rtHz at a tap, so its poly
   resistors make noise in ``.noise``.
 
 Agreement with the transistors
@@ -224,22 +224,20 @@ Not met
 
 These rows stand in ``signoff/pending`` with their reasons.
 
-- **Comparator offset** (project row, at most 1.67 mV): 1.36 to 5.68 mV rms over the eight
-  comparators in place, 32 samples. Three attempts are recorded in ``doc/failures.rst``. The
-  rotation turns the offsets into shaped noise, and the model's SFDR rows hold with them.
-- **Swing of v2 with dither on** (model, every sample, at most 0.3 V): 0.365 V worst, at ff_hot
-  on the sample whose comparators have 5.7 mV rms offset; 0.344 V at ss_hot and 0.337 V at tt.
-  The dither and the rotated offsets add to the quantization error that v2 carries. In the model,
-  the coefficient set c1 = 0.7, c2 = 1.79, a1 = 2.86, a2 = 0.8 brings a tt sample that reads
-  0.309 V to 0.239 V. That set is not built.
-- **Both swings with dither on, transistors** (ss_hot, two samples): swing1 0.269 and 0.377 V,
-  swing2 0.352 and 0.366 V, with err_pct 0.365% and 0.486% and no DAC slip. This has the same
-  cause and the same fix.
+- **Comparator offset** (project row, at most 1.67 mV): 1.78 to 7.34 mV rms over the eight
+  comparators in place, 32 samples; the 7.34 mV sample rests on one extrapolated trip. Three
+  attempts are recorded in ``doc/failures.rst``. The rotation turns the offsets into shaped
+  noise, and the model's SNDR and SFDR rows hold with them.
+- **Swing of v1 with dither on, transistors** (ss_hot, two samples, at most 0.3 V): 0.304 and
+  0.321 V. The peak is the kick 2 ns into phase 2 on a settled v1 of 0.22 and 0.25 V. With
+  c1 = 2/3 and c2 = 1.5 (design review R13) v2 with dither reads 0.236 and 0.296 V and the
+  model's swings 0.292 V at worst; three attempts on v1 are recorded in ``doc/failures.rst``.
 - **Stretch rows**, which gate nothing: the DWA gain over plain thermometer selection is
-  -1.7 to +1.7 dB against 10 dB. With 127 fF units the thermometer DAC's harmonics are already near
-  -80 dBc. Low-power SNDR is 71.2 dB at worst against the 72 dB stretch.
+  -2.2 to +2.0 dB against 10 dB. With 127 fF units the thermometer DAC's harmonics are already near
+  -80 dBc. Low-power SNDR is 70.3 dB at worst against the 72 dB stretch.
 - **Quantizer thresholds at the crossed corner** ss, 1.71 V, -40 C with resistors and capacitors
-  low sit 9 to 20% outward (``doc/crossed_corners.rst``). The cause is not found.
+  low sit 12 to 20% outward (``doc/crossed_corners.rst``). The reference gates' hold network does
+  not track the summer's switches there; three attempts are recorded in ``doc/failures.rst``.
 
 Runs
 ----

@@ -38,7 +38,7 @@ changed, and the run that now covers it. Every part that a row's test needs is n
      - medium
      - The array holds the sixteen DAC units only; C_int1 is in ``int_caps``.
      - ``settle`` prints ``step_v``, the v1 change for a 0.8 V transfer, which must read
-       c1 x 0.8 = 0.64 V (project row ``settle_step``). LVS of the array in
+       c1 x 0.8 = 0.533 V (project row ``settle_step``). LVS of the array in
        ``signoff/dac_array.toml``.
    * - R4
      - The low-power whole-circuit run at four corners overran CI.
@@ -177,12 +177,16 @@ with only the specification, the locked rows and the revised plan worked cases t
    * - R13
      - Dither and comparator offset leave no swing margin (v2 up to 0.313 V, behavioral).
      - medium
-     - The swings are measured with dither on and mismatch; coefficients or dither amplitude
-       take the headroom if they pass 0.3 V.
+     - The swings are measured with dither on and mismatch. v2 reached 0.365 V in the model
+       with c1 = 0.8, c2 = 2; the coefficients now take the headroom: c1 = 2/3, c2 = 1.5,
+       a1 = 3, a2 = 1 (C_int1 twelve units, C_s2 three, summer 8 : 24 : 8 units, ladder ends
+       set to the summer's new gain), which keep the NTF and scale the error that v2 carries
+       by 0.625.
      - Project rows ``function_dither``, ``swing1_dither``, ``swing2_dither`` and
        ``dac_slips_dither`` (bench ``modulator_dither``, ss_hot, two fixed-seed samples);
        project rows ``swing1_model_dither`` and ``swing2_model_dither`` (model, every corner,
-       8 samples each). ``swing2_model_dither`` is not met (``signoff/pending``).
+       8 samples each): 0.291 and 0.292 V at worst. ``swing1_dither`` is not met: 0.321 V, the
+       phase-2 kick on a settled v1 of 0.25 V (``signoff/pending``).
    * - R14
      - No transistor figure shows that the rotation works: a matrix wired to fixed taps would
        pass every row.
@@ -193,5 +197,5 @@ with only the specification, the locked rows and the revised plan worked cases t
    * - R15
      - R3's covering test expected 0.8 V, which c1 = 0.8 does not give.
      - medium
-     - The test expects c1 x 0.8 = 0.64 V.
-     - Project row ``settle_step`` (0.62 to 0.66 V).
+     - The test expects c1 x 0.8: 0.64 V with c1 = 0.8, now 0.533 V with c1 = 2/3 (R13).
+     - Project row ``settle_step`` (0.52 to 0.55 V).

@@ -138,7 +138,21 @@ DAC array layout
   0.024 V at ss_cold, 0.007 V at tt, and the same offsets on the same seeds.
 - **Quantizer thresholds 9 to 20% outward at ss, -40 C, resistors and capacitors low (crossed
   corners; not fixed).** The outer two fall outside their search windows. Not the reference
-  settling, which the wider sampling pfet fixed. Listed in ``signoff/pending``.
+  settling, which the wider sampling pfet fixed (attempt 1). Not the ladder: its span moves 1%
+  between resistors low and high, and retuning its ends to the 40-unit summer left the
+  thresholds at +-0.12, +-0.35, +-0.56 and +-0.76 V (attempt 2). The summer gain there is 0.123
+  against 0.127 at tt, so 4% of it is the gain. The rest follows the reference gates' hold
+  network: doubling its soft resistor (res_high_po, which goes low at this corner while the
+  summer's switches are slow and cold) moved the inner thresholds 5 to 7% inward (attempt 3,
+  schematic). A hold network that tracks the summer's switches would need a mid-supply node in
+  the comparator; listed in ``signoff/pending``.
+- **Thresholds 0.055 V off at ss_hot after the coefficient change (quantizer).** The summer grew
+  from 33 to 40 units, so its gain fell from 0.143 to 0.127 and every latch-referred error grew
+  by 13% at the summer's input. The ladder ends went from 36.72 to 42.45 um for the new gain,
+  and the reference hold capacitors from 8.15 to 8.45 um, closer to the summer's larger share
+  for one gate: worst errors 0.004, 0.032, 0.036 and 0.030 V at tt, ss_cold, ss_hot and ff_hot
+  (0.007 to 0.036 V before). Hold capacitors of 8.15 and 8.8 um left ss_hot or ss_cold at
+  0.050 V.
 
 Model and its benches
 ---------------------
@@ -175,6 +189,11 @@ Model and its benches
 - **Comparator offsets in place took two cycles either side of each tap at first, 8.6 mV apart at
   the latch.** The latch's response bends over that span and left about 0.5 mV of error. A second
   pass places each comparator within about 2 mV of its trip.
+- **Comparator 1 of ss_hot sample 6 read -19.3 mV with the 40-unit summer (-5.2 mV before; not
+  fixed).** Both its cycles fell on the same side of the trip, 0.46 mV apart at the latch, and
+  their responses differ too little for the secant: the trip lies below -2.1 mV, and the figure is
+  an extrapolation. It sets that sample's offset at 7.34 mV rms and its model SNDR at 57.9 dB,
+  both pessimistic. A third cycle beyond the second would bound it.
 
 Benches
 -------
@@ -239,6 +258,18 @@ Whole circuit
   14.1 ns at ss_hot (8.84 and 12.0 ns before). Weaker devices (L 2 and L 4) gave 113 and 11 mV
   but 13.0 and 20.6 ns at tt. The whole circuit then read swing1 0.238 V at tt and 0.226 V at
   ss_hot (schematic array).
+- **v2 0.365 V with dither on against 0.3 V (model, ff_hot sample 8; swing1_dither and
+  swing2_dither 0.377 and 0.366 V on transistors at ss_hot, attempt 1).** v2 carries
+  -c1 c2 E[n-2], and the dither and the rotated comparator offsets add to E (design review R13).
+  Attempt 2: the coefficients are now c1 = 2/3, c2 = 1.5, a1 = 3, a2 = 1 (C_int1 twelve units,
+  C_s2 three, summer 8 : 24 : 8), which keep the NTF and scale v2 by 0.625. The model's worst
+  swings with dither are now 0.291 and 0.292 V (ss_hot sample 6, 32 samples). On transistors
+  (ss_hot, two samples, extracted array) swing2 reads 0.236 and 0.296 V and passes; swing1 reads
+  0.304 and 0.321 V, where the peak is the phase-2 kick, 2 ns after p2d rises, on a settled v1
+  of 0.22 and 0.25 V. Attempt 3: OTA1 and OTA2 at twice their units cut the kick of the settle
+  bench from 133 to 73 mV at ss_hot and settling from 14.8 to 11.3 ns, but the dither run still
+  read swing1 0.318 V, for 0.94 mA more (2.30 mA at tt) and 18% more simulation time; the OTAs
+  stay as they were. swing1_dither stands in ``signoff/pending``.
 - **Settling 19.2 ns at ss_hot on the drawn array with the L 1 drivers (settle_heavy 19.9 ns).**
   The array's wiring adds about 14 fF to each driver's line, which the weak devices charge
   slowly. The drivers now use L 0.5: settle 15.2 ns and kick 127 mV at ss_hot, 11.0 ns and

@@ -17,8 +17,10 @@ xsamplepn refp strobeb refgatep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad
 xsamplepp refp strobe refgatep vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 nf=2 ad=0.24 as=0.49 pd=2.84 ps=4.52
 xsamplenn refn strobeb refgaten vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsamplenp refn strobe refgaten vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 nf=2 ad=0.24 as=0.49 pd=2.84 ps=4.52
-xholdp refgatep holdp sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
-xholdn refgaten holdn sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
+* 8.45 um: worst threshold error 0.036 V over the four corners; 8.15 and 8.8 (ladder ends 42.7 um)
+* left ss_hot or ss_cold at 0.05 V once the summer grew to 40 units
+xholdp refgatep holdp sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
+xholdn refgaten holdn sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
 xsoftp holdp vss vss sky130_fd_pr__res_high_po w=0.69 l=4.19
 xsoftn holdn vss vss sky130_fd_pr__res_high_po w=0.69 l=4.19
 

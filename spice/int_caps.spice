@@ -1,7 +1,7 @@
 .subckt int_caps o1p o1n s1p s1n o2p o2n s2p s2n vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rst vdd vss
 
 * C_INT1
-* ten 125 fF units a side: c1 = 0.8 against the eight-unit array
+* twelve 125 fF units a side: c1 = 2/3 against the eight-unit array
 xci1p0 s1n o1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci1p1 s1n o1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci1p2 s1n o1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
@@ -12,6 +12,8 @@ xci1p6 s1n o1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci1p7 s1n o1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci1p8 s1n o1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci1p9 s1n o1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+xci1p10 s1n o1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+xci1p11 s1n o1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci1n0 s1p o1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci1n1 s1p o1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci1n2 s1p o1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
@@ -22,6 +24,8 @@ xci1n6 s1p o1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci1n7 s1p o1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci1n8 s1p o1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci1n9 s1p o1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+xci1n10 s1p o1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+xci1n11 s1p o1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 
 * C_INT2
 * two units a side
@@ -31,19 +35,17 @@ xci2n0 s2p o2n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xci2n1 s2p o2n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 
 * C_S2
-* four units a side: c2 = 2
+* three units a side: c2 = 1.5
 xcs2p0 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcs2p1 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcs2p2 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcs2p3 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcs2n0 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcs2n1 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xcs2n2 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcs2n3 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 
 * C_S2 SWITCHES
 * v1 sits at 0.9 V, in the dead band of standard devices at ss_cold: lvt gates
-xmsnp o1p p1d bottomp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.5 kohm worst at ss_cold, 0.5 pF
+xmsnp o1p p1d bottomp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.5 kohm worst at ss_cold, 0.375 pF
 xmspp o1p p1db bottomp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmcnp vcm p2d bottomp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ in the phase-2 loop of OTA2
 xmcpp vcm p2db bottomp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -1,9 +1,9 @@
 .subckt ladder refp refn t0 t1 t2 t3 t4 t5 t6 t7 vss
 
 * STRING
-* About 20 uA from the references. The tap segments are equal units; the end sections set the
+* About 36 uA from the references. The tap segments are equal units; the end sections set the
 * span to the summer's gain, (2k - 7) x 0.1 V x g between t<k> and t<7-k>.
-xtop refp t7 vss sky130_fd_pr__res_high_po w=1.41 l=36.72
+xtop refp t7 vss sky130_fd_pr__res_high_po w=1.41 l=42.45
 xseg7 t7 t6 vss sky130_fd_pr__res_high_po w=2.85 l=1.91
 xseg6 t6 t5 vss sky130_fd_pr__res_high_po w=2.85 l=1.91
 xseg5 t5 t4 vss sky130_fd_pr__res_high_po w=2.85 l=1.91
@@ -11,7 +11,7 @@ xseg4 t4 t3 vss sky130_fd_pr__res_high_po w=2.85 l=1.91
 xseg3 t3 t2 vss sky130_fd_pr__res_high_po w=2.85 l=1.91
 xseg2 t2 t1 vss sky130_fd_pr__res_high_po w=2.85 l=1.91
 xseg1 t1 t0 vss sky130_fd_pr__res_high_po w=2.85 l=1.91
-xbottom t0 refn vss sky130_fd_pr__res_high_po w=1.41 l=36.72
+xbottom t0 refn vss sky130_fd_pr__res_high_po w=1.41 l=42.45
 
 * DECOUPLING
 * Each tap feeds two latch gates. Its capacitance per gate matches the summing node's, so the

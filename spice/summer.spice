@@ -2,14 +2,14 @@
 + ditherhi0 ditherhi1 ditherlo0 ditherlo1 vdd vss
 
 * CAPACITORS
-* Unit 32 fF; Cx = 8 units (256 fF), a1 Cx = 20 units, a2 Cx = 5 units, so the weights hold at
+* Unit 32 fF; Cx = 8 units (256 fF), a1 Cx = 24 units, a2 Cx = 8 units, so the weights hold at
 * every capacitor corner. Top plates on the summing nodes.
 xcxp sump xplatep sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 m=8
-xcv1p sump v1platep sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 m=20
-xcv2p sump v2platep sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 m=5
+xcv1p sump v1platep sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 m=24
+xcv2p sump v2platep sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 m=8
 xcxn sumn xplaten sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 m=8
-xcv1n sumn v1platen sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 m=20
-xcv2n sumn v2platen sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 m=5
+xcv1n sumn v1platen sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 m=24
+xcv2n sumn v2platen sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 m=8
 
 * Dither 1 is Cx/48, dither 0 is Cx/96. The smallest legal MIM (1 x 1 um, 2.645 fF) is 0.8%
 * under Cx/96; dither 1 is two of them.

@@ -7,7 +7,7 @@ xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 .ends gate
 
-* OTA1 IN PHASE 2: C_s (eight units) at the reference, C_int1 (ten units) in feedback
+* OTA1 IN PHASE 2: C_s (eight units) at the reference, C_int1 (twelve units) in feedback
 .subckt phase2_ota1 ap an bp bn vdd vss lowpower high low plate_p plate_n
 ibias vdd ibias 10u
 xbias ibias lowpower vcmi vbp vbpc vbnc vbn vdd vss bias
@@ -22,8 +22,8 @@ lfbp bp fbp 1e9
 vshiftp fbp inn 0.55
 lfbn bn fbn 1e9
 vshiftn fbn inp 0.55
-xcintp inn bp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=10
-xcintn inp bn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=10
+xcintp inn bp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=12
+xcintn inp bn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=12
 cwireoutp bp 0 0.1p
 cwireoutn bn 0 0.1p
 xnextp bp nextp high low vdd vss gate $ summer and C_s2 switches, off
@@ -42,7 +42,7 @@ xrefp platep high plate_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32
 xrefn platen high plate_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 .ends phase2_ota1
 
-* OTA2 IN PHASE 2: C_s2 (four units) from vcm into the summing node, C_int2 (two units) in feedback
+* OTA2 IN PHASE 2: C_s2 (three units) from vcm into the summing node, C_int2 (two units) in feedback
 .subckt phase2_ota2 ap an bp bn vdd vss lowpower high low plate_p plate_n
 ibias vdd ibias 10u
 xbias ibias lowpower vcmi vbp vbpc vbnc vbn vdd vss bias
@@ -71,8 +71,8 @@ xtopp inn high bottomp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.1
 xtopn inp high bottomn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xparkp bottomp low vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xparkn bottomn low vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcs2p topp bottomp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
-xcs2n topn bottomn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=4
+xcs2p topp bottomp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=3
+xcs2n topn bottomn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 m=3
 xtovcmp topp plate_p high low vdd vss gate
 xtovcmn topn plate_n high low vdd vss gate
 .ends phase2_ota2

@@ -20,11 +20,11 @@ netlist in every bench that holds it.
              +-----------+   s1   +------+  v1  +----------+   s2   +------+  v2
  inp/inn --->| bootstrap |-->[ dac_array ]--->| OTA1 |--+--->| int_caps |--->| OTA2 |--+
    |         +-----------+   ^  C_s = 1 pF    +------+  |    | C_s2     |    +------+  |
-   |                         |  C_int1 = 1.25 pF         |    +----------+              |
+   |                         |  C_int1 = 1.5 pF          |    +----------+              |
    |                    hi/lo|                           |                              |
    |                 +------------+                      v                              v
    |                 | dac_driver |              +--------------------------------------+
-   |                 +------------+              | summer: x + 2.5 v1 + 0.625 v2 + d   |
+   |                 +------------+              | summer: x + 3 v1 + v2 + d           |
    |                         ^ select            +--------------------------------------+
    +------------------------------------------------->|  sump/sumn
                              |                        v
@@ -36,8 +36,8 @@ netlist in every bench that holds it.
 ```
 
 The loop is a feed-forward structure with direct input feed-forward, so the signal transfer is
-one and the noise transfer is (1 - z^-1)^2. Its coefficients are c1 = 0.8, c2 = 2, a1 = 2.5 and
-a2 = 0.625. The ports, levels and phases are in [doc/blocks.rst](doc/blocks.rst).
+one and the noise transfer is (1 - z^-1)^2. Its coefficients are c1 = 2/3, c2 = 1.5, a1 = 3 and
+a2 = 1. The ports, levels and phases are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
