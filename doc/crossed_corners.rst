@@ -21,8 +21,8 @@ Runs: ota_op (sf_cold, fs_cold, ss_cold_rclow, ff_hot_1v71, ff_hot_rchigh), phas
 =========================  ===========================  =====  =========  ==========  =============  ===========  =============
 Row                        Limit                        Unit   sf_cold    fs_cold     ss_cold_rclow  ff_hot_1v71  ff_hot_rchigh
 =========================  ===========================  =====  =========  ==========  =============  ===========  =============
-settle                     at most 20                   ns     12.011     12.068      9.7623         9.6643       13.184       
-settle_step                at least 0.62, at most 0.66  V      0.64927    0.64935     0.65228        0.65175      0.64892      
+settle                     at most 20                   ns     11.703     11.668      9.7671         8.8646       12.684       
+settle_step                at least 0.52, at most 0.55  V      0.54114    0.54121     0.54368        0.54329      0.5409       
 ota_headroom               at least 0.05                V      0.10386    0.11254     0.057906       0.068178     0.052582     
 bias_headroom              at least 0.05                V      0.20265    0.28264     0.18947        0.19855      0.31269      
 ota1_gain                  at least 60                  dB     67.339     66.823      65.153         61.999       64.706       
@@ -34,7 +34,7 @@ phase_delay_p1             at least 0.3                 ns     0.6032     0.5594
 phase_delay_p2             at least 0.3                 ns     0.5976     0.5531      0.6517         0.552        0.4721       
 strobe_in_phase1           at least 0                   ns     0.2253     0.222       0.2807         0.1789       0.1572       
 clk_out_after_transfer     at least 0.3                 ns     0.9293     0.8082      0.9968         0.7284       0.606        
-quantizer_thresholds       at most 0.05                 V      -          -           1 FAIL         -            0.031455     
+quantizer_thresholds       at most 0.05                 V      -          -           1 FAIL         -            0.039645     
 switch_on_resistance       at most 1000                 ohm    198.77     236.71      281.58         308.48       243.46       
 switch_on_resistance_refp  at most 1000                 ohm    586.05     406.32      555.51         515.62       521.43       
 switch_on_resistance_refn  at most 1000                 ohm    299.21     373.13      389.45         372.83       289.45       
@@ -49,6 +49,6 @@ Failures:
 
 - quantizer_thresholds at ss_cold_rclow: 1 V against at most 0.05 (missed on the schematic); signoff: 1 V (at most 0.05) at ss_cold_rclow
 
-CPU minutes per bench, over its corners: ota_op 0.2, phase_gaps 1.5, switches 13.8, settle 4.7, quantizer 13.3.
+CPU minutes per bench, over its corners: ota_op 0.3, phase_gaps 2.3, switches 12.8, settle 6.4, quantizer 14.6.
 
-CPU time of the runs: 33.5 minutes (user and system, signoff and ngspice).
+CPU time of the runs: 36.3 minutes (user and system, signoff and ngspice).
