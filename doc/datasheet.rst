@@ -27,13 +27,13 @@ Figure                         Fast mode      Low power    Limit       From
 =============================  =============  ===========  ==========  ===============
 Sampling rate                  20 MHz         5 MHz
 OSR, band                      16, 625 kHz    32, 78 kHz
-SNDR, worst corner and sample  59.5 dB        71.2 dB      56 / 68 dB  model
-SFDR, DWA on, worst            80.0 dB        92.1 dB      74 dB       model
+SNDR, worst corner and sample  57.9 dB        70.3 dB      56 / 68 dB  model
+SFDR, DWA on, worst            79.4 dB        91.2 dB      74 dB       model
 SNDR, ideal loop               61.2 dB        76.2 dB                  model
-Peak SNDR, tt, at -1.5 dBFS    65.0 dB        76.8 dB                  model
-Decimated error against input  0.13 to 0.22%  0.105% (tt)  1%          transistors
-Supply current, tt             1.356 mA       0.355 mA     3.2 / 1 mA  transistors
-Settling of v1 to 0.1%, worst  15.2 ns                     20 ns       extracted array
+Peak SNDR, tt, near -1 dBFS    65.0 dB        76.1 dB                  model
+Decimated error against input  0.17 to 0.21%  0.111% (tt)  1%          transistors
+Supply current, tt             1.357 mA       0.355 mA     3.2 / 1 mA  transistors
+Settling of v1 to 0.1%, worst  14.8 ns                     20 ns       extracted array
 =============================  =============  ===========  ==========  ===============
 
 The decimated error is the sinc-squared, decimate-by-16 output of the whole circuit against the
@@ -98,7 +98,7 @@ from the bench and are not counted.
 ==========  ==========  ==========  ==========  ==========  ==========
 Mode        tt          ss_cold     ss_hot      ff_hot      Limit (tt)
 ==========  ==========  ==========  ==========  ==========  ==========
-fast        1.356 mA    1.272 mA    1.367 mA    1.437 mA    3.2 mA
+fast        1.357 mA    1.272 mA    1.367 mA    1.438 mA    3.2 mA
 low power   0.355 mA    not run     not run     not run     1.0 mA
 ==========  ==========  ==========  ==========  ==========  ==========
 
@@ -174,8 +174,8 @@ input noise in the loop bandwidth (uV)     148          127          187        
 - Summer gain from x to the latch 0.1274, weights 1 : 3.000 : 1.000, dither at most 24.8 mV
   referred to x.
 - DAC units 127.48 to 127.49 fF as extracted, C_int1 1498 fF, C_s2 374 fF, C_int2 250 fF.
-- Comparator offsets in place at nominal, -0.47 to 0.48 mV at the latch; with mismatch, 1.36
-  to 5.68 mV rms over the eight comparators of a sample (32 samples, run ci).
+- Comparator offsets in place at nominal, -0.47 to 0.48 mV at the latch; with mismatch, 1.78
+  to 7.34 mV rms over the eight comparators of a sample (32 samples, run ci).
 - kT/C noise 127.5 uV rms at x per sample; the ladder makes 9.7 nV/rtHz at a tap, so its poly
   resistors make noise in ``.noise``.
 
@@ -232,6 +232,9 @@ These rows stand in ``signoff/pending`` with their reasons.
   0.321 V. The peak is the kick 2 ns into phase 2 on a settled v1 of 0.22 and 0.25 V. With
   c1 = 2/3 and c2 = 1.5 (design review R13) v2 with dither reads 0.236 and 0.296 V and the
   model's swings 0.292 V at worst; three attempts on v1 are recorded in ``doc/failures.rst``.
+- **Shift of err_pct with rst_n one clock later** (project goal, at most 0.05%): 0.057%
+  (0.129% against 0.186% at tt, both within the 1% rows). One run's err_pct moves by up to
+  0.08% with the simulator's step alone, so the goal sits inside the figure's repeatability.
 - **Stretch rows**, which gate nothing: the DWA gain over plain thermometer selection is
   -2.2 to +2.0 dB against 10 dB. With 127 fF units the thermometer DAC's harmonics are already near
   -80 dBc. Low-power SNDR is 70.3 dB at worst against the 72 dB stretch.
@@ -242,12 +245,13 @@ These rows stand in ``signoff/pending`` with their reasons.
 Runs
 ----
 
-- **ci**: ``.ci/run`` on a clean clone of main (316fb53, 2026-12-20) with an empty HOME, which
+- **ci**: ``.ci/run`` on a clean clone of main (4e6e229, 2026-12-21) with an empty HOME, which
   runs ``signoff run`` on ``signoff/dac_array.toml`` and ``signoff/shimra.toml`` at every corner.
-  The results table, the model's corner figures, the agreement and the supply current come from
-  it.
+  The results table, the model's corner figures, the agreement, the supply current and the two
+  transistor plots (from its ``modulator`` and ``settle`` records at tt) come from it.
 - **records**: ``make records`` on the same sources: the model bench at tt with nominal devices,
   then ``analysis/model_records.py``. It made the block-figure table, the long records and the
   model plots.
-- **work**: ``signoff sim signoff/shimra.toml modulator --corner tt`` and ``settle --corner tt``
-  on the same circuit. They made the two transistor plots.
+- **work**: ``signoff sim`` runs on the same circuit while it was built (``model`` at every
+  corner, ``modulator_dither`` at ss_hot, ``quantizer`` at the four corners); the figures in
+  ``doc/failures.rst`` and ``signoff/pending`` that name it.

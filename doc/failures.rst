@@ -270,6 +270,12 @@ Whole circuit
   bench from 133 to 73 mV at ss_hot and settling from 14.8 to 11.3 ns, but the dither run still
   read swing1 0.318 V, for 0.94 mA more (2.30 mA at tt) and 18% more simulation time; the OTAs
   stay as they were. swing1_dither stands in ``signoff/pending``.
+- **err_pct shifted 0.057% with rst_n one clock later, against a 0.05% goal (modulator_late
+  and modulator, tt, run ci; not fixed).** Both runs read within the 1% rows (0.129% and
+  0.186%), with no DAC slip. One run's err_pct moves by up to 0.08% with the simulator's step
+  alone (0.129% and 0.209% at tt with a 1 ns and a 4 ns largest step, the circuit before the
+  coefficient change), so the goal sits inside the figure's repeatability; the last ci run
+  read 0.0497%. Listed in ``signoff/pending``.
 - **Settling 19.2 ns at ss_hot on the drawn array with the L 1 drivers (settle_heavy 19.9 ns).**
   The array's wiring adds about 14 fF to each driver's line, which the weak devices charge
   slowly. The drivers now use L 0.5: settle 15.2 ns and kick 127 mV at ss_hot, 11.0 ns and

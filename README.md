@@ -42,32 +42,33 @@ a2 = 1. The ports, levels and phases are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds every row at every corner with the
-run that made it. In short, from run ci (`.ci/run` on a clean clone of main at 316fb53,
+run that made it. In short, from run ci (`.ci/run` on a clean clone of main at 4e6e229,
 2026-12-20, with an empty HOME):
 
 | Figure | Limit | Result | From |
 |---|---|---|---|
-| SNDR, fast mode, every corner and sample (`sndr_fast`) | at least 56 dB | 59.5 dB worst (ideal loop 61.2 dB) | model |
-| SNDR, low-power mode (`sndr_lowpower`) | at least 68 dB | 71.2 dB worst (ideal loop 76.2 dB) | model |
-| SFDR, fast mode, DWA on (`sfdr_fast`) | at least 74 dB | 80.0 dB worst | model |
+| SNDR, fast mode, every corner and sample (`sndr_fast`) | at least 56 dB | 57.9 dB worst (ideal loop 61.2 dB) | model |
+| SNDR, low-power mode (`sndr_lowpower`) | at least 68 dB | 70.3 dB worst (ideal loop 76.2 dB) | model |
+| SFDR, fast mode, DWA on (`sfdr_fast`) | at least 74 dB | 79.4 dB worst | model |
 | model against transistors (`agreement`) | at most 0.5% | 0.195% at every corner | model against transistors, extracted array |
-| decimated error, fast mode (`function_corners`) | at most 1% | 0.13% to 0.22% | transistors, extracted array |
-| decimated error, low power (`function_lowpower`) | at most 1% | 0.105% at tt | transistors, extracted array |
-| supply current, fast / low power (`idd_fast`, `idd_lowpower`) | 3.2 / 1.0 mA | 1.356 / 0.355 mA at tt | transistors, extracted array |
-| v1 settling to 0.1% (`settle`) | at most 20 ns | 15.2 ns worst (ss_hot) | extracted array |
+| decimated error, fast mode (`function_corners`) | at most 1% | 0.17% to 0.21% | transistors, extracted array |
+| decimated error, low power (`function_lowpower`) | at most 1% | 0.111% at tt | transistors, extracted array |
+| supply current, fast / low power (`idd_fast`, `idd_lowpower`) | 3.2 / 1.0 mA | 1.357 / 0.355 mA at tt | transistors, extracted array |
+| integrator swings (`swing1`, `swing2`) | at most 0.3 V | 0.217 V and 0.184 V worst | transistors, extracted array |
+| integrator swings with dither, model (`swing1_model_dither`, `swing2_model_dither`) | at most 0.3 V | 0.291 V and 0.292 V worst | model |
+| v1 settling to 0.1% (`settle`) | at most 20 ns | 14.8 ns worst (ss_hot) | extracted array |
 | DWA logic, slow corner (`decision_to_dac`, `slack_slow`, `slack_fast`) | 5 ns, 0, 0 | 4.70 ns, +0.30 ns, +0.21 ns | routed logic |
 | reset test (`reset_unknowns`) | 0 | 0 in 511,840 bit checks | gate-level logic |
-| comparator offset in place (`comparator_offset`) | at most 1.67 mV | **1.36 to 5.68 mV rms, not met** | transistors, schematic |
-| v2 swing with dither, model (`swing2_model_dither`) | at most 0.3 V | **0.365 V worst, not met** | model |
-| swings with dither, transistors (`swing1_dither`, `swing2_dither`) | at most 0.3 V | **swing1 0.269 and 0.377 V, swing2 0.352 and 0.366 V, not met** | transistors, extracted array |
+| comparator offset in place (`comparator_offset`) | at most 1.67 mV | **1.78 to 7.34 mV rms, not met** | transistors, schematic |
+| v1 swing with dither, transistors (`swing1_dither`) | at most 0.3 V | **0.304 and 0.321 V, not met** (swing2 0.236 and 0.296 V) | transistors, extracted array |
 
 Every row, corner by corner, is in [doc/results.rst](doc/results.rst), made by `make results`
 from the values of run ci. What is not met stands in `signoff/pending`, with its reason.
 
 ![Decimated output against the input, and both integrators, fast mode at tt](doc/modulator_tt.png)
 
-`doc/modulator_tt.png` is written by `analysis/plot_modulator.py` from the record of
-`signoff sim signoff/shimra.toml modulator --corner tt` on the circuit of run ci (extracted array).
+`doc/modulator_tt.png` is written by `analysis/plot_modulator.py` from the record of run ci's
+`modulator` run at tt (extracted array).
 
 ## Layout
 
@@ -85,17 +86,19 @@ Wall time of one run in run ci, one thread, with up to seven other runs on the m
 
 | Bench | Runs | Minutes a run | Time-out |
 |---|---|---|---|
-| `modulator` (whole circuit, then block figures and model) | 4 | about 37 | 120 |
-| `modulator_lp` | 1 | about 52 | 180 |
-| `modulator_late`, `modulator_dither` | 1, 2 | about 31 to 34 | 120 |
-| `model` (block figures, then six 2^18-cycle records) | 33 | about 2 | 20 |
-| `startup` | 8 | up to 10 | 60 |
-| `quantizer` | 6 | about 5 | 30 (signoff's default) |
-| `flow` | 1 | about 5 | 30 |
+| `modulator` (whole circuit, then block figures and model) | 4 | 40 to 43 | 120 |
+| `modulator_lp` | 1 | 55 | 180 |
+| `modulator_late`, `modulator_dither` | 1, 2 | 34 to 38 | 120 |
+| `model` (block figures, then six 2^18-cycle records) | 33 | 1.7 to 3.0 | 20 |
+| `startup` | 8 | 8.4 to 12.9 | 60 |
+| `quantizer` | 6 | 5.7 to 6.6 | 30 (signoff's default) |
+| `flow` | 1 | 4.8 | 30 |
 
-The whole ci run took 91 minutes of wall time on 8 cores (554 CPU minutes), against the 60 minutes aimed at. The
-low-power run alone takes 52 minutes and starts only after the 33 model runs that the locked
-rows put first. The planted faults run after every row.
+The whole ci run took about 95 minutes of wall time on 8 cores (about 590 CPU minutes), against
+the 60 minutes aimed at. The locked rows alone need four fast whole-circuit runs, the low-power
+run, 33 model runs and 8 start-up runs; the low-power run starts only after the model runs that
+the locked rows put first, and the project's whole-circuit rows start after it. The planted
+faults run after every row.
 
 ## Use
 
