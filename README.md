@@ -94,7 +94,7 @@ Wall time of one run in run ci, one thread, with up to seven other runs on the m
 | `quantizer` | 6 | 5.7 to 6.6 | 30 (signoff's default) |
 | `flow` | 1 | 4.8 | 30 |
 
-The whole ci run took about 95 minutes of wall time on 8 cores (about 590 CPU minutes), against
+The whole ci run took 100 minutes of wall time on 8 cores (578 CPU minutes), against
 the 60 minutes aimed at. The locked rows alone need four fast whole-circuit runs, the low-power
 run, 33 model runs and 8 start-up runs; the low-power run starts only after the model runs that
 the locked rows put first, and the project's whole-circuit rows start after it. The planted
