@@ -61,6 +61,8 @@ xota2 s2p s2n o2p o2n vcm p1 p1b p2 p2b rst vbp vbpc vbnc vbn vdd 0 ota units=1
 
 * NEXT STAGE AND WIRES
 * the summer loads v1 in phase 1 only; load_scale adds to the phase-2 load
+* 0.9 pF: estimated phase-2 load of OTA1, C_int1 (1.5 pF) in series with C_s and the summing
+* node (about 0.63 pF) plus the output's junctions and wiring; 0.85 pF with C_int1 at 1.25 pF
 xsummer inp inn gatep gaten o1p o1n o2p o2n vcm refp refn sump sumn p1d p1db p2 p2b p2d p2db
 + low low low low vdd 0 summer
 xladder refp refn t0 t1 t2 t3 t4 t5 t6 t7 0 ladder
