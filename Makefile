@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all deps tables cosim logic model layout modulator plot records results settle-plot crossed test pytest clean
+.PHONY: all deps tables cosim logic model layout modulator plot records reset-study results settle-plot crossed test pytest clean
 
 all: deps tables cosim logic model layout modulator
 
@@ -75,6 +75,12 @@ records: deps model layout
 	$(SIGNOFF) sim signoff/shimra.toml model --corner tt --samples 0 -j 1
 	$(PYTHON) analysis/model_records.py $(FIGURES) doc > doc/model_records.rst.new
 	mv doc/model_records.rst.new doc/model_records.rst
+
+# RESET SHIFT STUDY
+# Outside CI: how err_pct spreads in the model when the sine moves by whole clock periods, as rst_n
+# released one clock later moves it, on the block figures that make records leaves
+reset-study: model
+	$(PYTHON) analysis/reset_study.py $(FIGURES) --shifts 128 --seeds 8
 
 # DATASHEET RESULTS TABLE
 # doc/results.rst from the values of a whole signoff run (RUN names it in the table)

@@ -6,6 +6,11 @@
 * 44 cycles: 28 to settle and the 16 that the post script needs after it
 .param stop_time={ramp_time + 44 * 2 * clock_period}
 .csparam stop_time={stop_time}
+* reltol and largest step as in the whole-circuit runs: at tt 13.8 CPU minutes for both modes
+* against 19.4, ready after 5 and 13 cycles against 5 and 12
+.options reltol=2e-3
+.param max_step={clock_period / 25}
+.csparam max_step={max_step}
 
 * SUPPLY AND REFERENCES
 vsupply supply 0 pwl(0 0 {ramp_time} {vdd})
@@ -49,7 +54,7 @@ cclock_out clk_out 0 100f
 .control
 set num_threads=1
 save v(vdd) v(clk_out) v(xdut.vcmi) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) i(vsupply)
-tran 1n $&stop_time
+tran 1n $&stop_time 0 $&max_step
 let common1 = (v(xdut.o1p) + v(xdut.o1n)) / 2
 let common2 = (v(xdut.o2p) + v(xdut.o2n)) / 2
 let supply_current = -i(vsupply)

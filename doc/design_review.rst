@@ -71,8 +71,9 @@ changed, and the run that now covers it. Every part that a row's test needs is n
      - The divider is reset by ``rst_n``; phase 1 starts on the first rising clock after it.
      - Project row ``phase_start`` (bench ``phase_gaps``); project row ``function_late`` and
        goal ``reset_shift_pct``: err_pct of ``modulator_late`` (rst_n one clock period later)
-       within 0.05% of ``modulator`` at tt (0.057% in run ci, inside the figure's own
-       repeatability; ``signoff/pending``). The model takes the input at the recorded
+       within 0.05% of ``modulator`` at tt (0.057% in run ci; in the model two records one
+       clock apart differ by more than 0.05% in 18% of pairs, ``make reset-study``;
+       ``signoff/pending``). The model takes the input at the recorded
        ``clk_out`` edges of the same run (``agree_pct``, locked row ``agreement``).
    * - R9
      - Settling missed 20 ns at ss_hot with capacitors high.

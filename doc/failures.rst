@@ -210,6 +210,13 @@ Benches
   and the drawn array.** Those decks now set reltol 2e-3 (at tt: err_pct 0.227% against 0.263%,
   the same supply current, 22% less CPU) and take 32 lead-in cycles instead of 64, since reset
   now leaves both integrators at zero.
+- **Device bypass and reltol 3e-3 moved the start-up figures (startup, tt).** Both were tried to
+  cut CI time. ``.options bypass=1`` took 15% off a short fast-mode run but left the second
+  OTA's output common mode drifting by 10 mV for twenty cycles: ready after 14 and 16 cycles
+  against 5 and 12. reltol 3e-3 moved the final vcmi by 5 mV and read 26 cycles in low power, for
+  no less CPU. Neither is used. What stayed: reltol 2e-3 in the start-up bench, as in the
+  whole-circuit runs, and a largest step of a 25th of the clock period, which leaves fast mode at
+  1 ns and gives low power 4 ns (ready after 5 and 13 cycles, 29% less CPU).
 
 Whole circuit
 -------------
@@ -275,7 +282,13 @@ Whole circuit
   0.186%), with no DAC slip. One run's err_pct moves by up to 0.08% with the simulator's step
   alone (0.129% and 0.209% at tt with a 1 ns and a 4 ns largest step, the circuit before the
   coefficient change), so the goal sits inside the figure's repeatability; the last ci run
-  read 0.0497%. Listed in ``signoff/pending``.
+  read 0.0497%. Attempt 2, the model (``make reset-study``: tt block figures, 8 noise seeds x
+  129 shifts of the sine by one clock period): err_pct is 0.129% mean with 0.026% sd from the
+  quantization pattern alone, and two records one clock apart differ by a median 0.026% and by
+  more than 0.05% in 18% of pairs, with every block figure the same. The goal guards against the
+  0.69% that a wrong divider start gave (design review R8); its 0.05% bound lies inside the
+  spread of the figure that it compares, so no change of the circuit holds it for every pair of
+  records, and we made no third attempt. Listed in ``signoff/pending``.
 - **Settling 19.2 ns at ss_hot on the drawn array with the L 1 drivers (settle_heavy 19.9 ns).**
   The array's wiring adds about 14 fF to each driver's line, which the weak devices charge
   slowly. The drivers now use L 0.5: settle 15.2 ns and kick 127 mV at ss_hot, 11.0 ns and
