@@ -31,7 +31,7 @@ SNDR, worst corner and sample  57.9 dB        70.3 dB      56 / 68 dB  model
 SFDR, DWA on, worst            79.4 dB        91.2 dB      74 dB       model
 SNDR, ideal loop               61.2 dB        76.2 dB                  model
 Peak SNDR, tt, near -1 dBFS    65.0 dB        76.1 dB                  model
-Decimated error against input  0.17 to 0.21%  0.111% (tt)  1%          transistors
+Decimated error against input  0.17 to 0.21%  0.154% (tt)  1%          transistors
 Supply current, tt             1.357 mA       0.355 mA     3.2 / 1 mA  transistors
 Settling of v1 to 0.1%, worst  14.8 ns                     20 ns       extracted array
 =============================  =============  ===========  ==========  ===============
@@ -247,8 +247,13 @@ Runs
 
 - **ci**: ``.ci/run`` on a clean clone of main (4e6e229, 2026-12-21) with an empty HOME, which
   runs ``signoff run`` on ``signoff/dac_array.toml`` and ``signoff/shimra.toml`` at every corner.
-  The results table, the model's corner figures, the agreement, the supply current and the two
-  transistor plots (from its ``modulator`` and ``settle`` records at tt) come from it.
+  The model's corner figures, the agreement, the supply current and the two transistor plots
+  (from its ``modulator`` and ``settle`` records at tt) come from it.
+- **ci2**: ``.ci/run`` on a clean clone of main (f7f2ca7, 2026-12-21) with an empty HOME, after
+  the low-power and start-up runs took a largest step of a 25th of the clock period. It gave
+  every figure of run ci again to the five digits of the results table, except the low-power run
+  (err_pct 0.154% against 0.111%, supply current 0.355 mA both) and the start-up cycles (within
+  one of run ci's). The results table comes from it.
 - **records**: ``make records`` on the same sources: the model bench at tt with nominal devices,
   then ``analysis/model_records.py``. It made the block-figure table, the long records and the
   model plots.

@@ -42,8 +42,8 @@ a2 = 1. The ports, levels and phases are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds every row at every corner with the
-run that made it. In short, from run ci (`.ci/run` on a clean clone of main at 4e6e229,
-2026-12-20, with an empty HOME):
+run that made it. In short, from run ci2 (`.ci/run` on a clean clone of main at f7f2ca7,
+2026-12-21, with an empty HOME):
 
 | Figure | Limit | Result | From |
 |---|---|---|---|
@@ -52,7 +52,7 @@ run that made it. In short, from run ci (`.ci/run` on a clean clone of main at 4
 | SFDR, fast mode, DWA on (`sfdr_fast`) | at least 74 dB | 79.4 dB worst | model |
 | model against transistors (`agreement`) | at most 0.5% | 0.195% at every corner | model against transistors, extracted array |
 | decimated error, fast mode (`function_corners`) | at most 1% | 0.17% to 0.21% | transistors, extracted array |
-| decimated error, low power (`function_lowpower`) | at most 1% | 0.111% at tt | transistors, extracted array |
+| decimated error, low power (`function_lowpower`) | at most 1% | 0.154% at tt | transistors, extracted array |
 | supply current, fast / low power (`idd_fast`, `idd_lowpower`) | 3.2 / 1.0 mA | 1.357 / 0.355 mA at tt | transistors, extracted array |
 | integrator swings (`swing1`, `swing2`) | at most 0.3 V | 0.217 V and 0.184 V worst | transistors, extracted array |
 | integrator swings with dither, model (`swing1_model_dither`, `swing2_model_dither`) | at most 0.3 V | 0.291 V and 0.292 V worst | model |
@@ -63,7 +63,7 @@ run that made it. In short, from run ci (`.ci/run` on a clean clone of main at 4
 | v1 swing with dither, transistors (`swing1_dither`) | at most 0.3 V | **0.304 and 0.321 V, not met** (swing2 0.236 and 0.296 V) | transistors, extracted array |
 
 Every row, corner by corner, is in [doc/results.rst](doc/results.rst), made by `make results`
-from the values of run ci. What is not met stands in `signoff/pending`, with its reason.
+from the values of run ci2. What is not met stands in `signoff/pending`, with its reason.
 
 ![Decimated output against the input, and both integrators, fast mode at tt](doc/modulator_tt.png)
 
@@ -82,23 +82,28 @@ every coupling to the phase lines, the gate lines and the top plates is the same
 
 ## Simulation time
 
-Wall time of one run in run ci, one thread, with up to seven other runs on the machine:
+Wall time of one run in run ci2, one thread, with up to seven other runs on the machine:
 
 | Bench | Runs | Minutes a run | Time-out |
 |---|---|---|---|
-| `modulator` (whole circuit, then block figures and model) | 4 | 40 to 43 | 120 |
-| `modulator_lp` | 1 | 55 | 180 |
-| `modulator_late`, `modulator_dither` | 1, 2 | 34 to 38 | 120 |
-| `model` (block figures, then six 2^18-cycle records) | 33 | 1.7 to 3.0 | 20 |
-| `startup` | 8 | 8.4 to 12.9 | 60 |
-| `quantizer` | 6 | 5.7 to 6.6 | 30 (signoff's default) |
-| `flow` | 1 | 4.8 | 30 |
+| `modulator` (whole circuit, then block figures and model) | 4 | 34 to 36 | 120 |
+| `modulator_lp` | 1 | 37 | 180 |
+| `modulator_late`, `modulator_dither` | 1, 2 | 31 to 33 | 120 |
+| `model` (block figures, then six 2^18-cycle records) | 33 | 2.2 to 3.0 | 20 |
+| `startup` | 8 | 5.4 to 6.3 | 60 |
+| `quantizer` | 6 | 5.3 to 6.0 | 30 (signoff's default) |
+| `flow` | 1 | 4.5 | 30 |
+| `reset_release`, low power | 4 | 3.4 to 3.7 | 30 |
 
-The whole ci run took 100 minutes of wall time on 8 cores (578 CPU minutes), against
-the 60 minutes aimed at. The locked rows alone need four fast whole-circuit runs, the low-power
-run, 33 model runs and 8 start-up runs; the low-power run starts only after the model runs that
-the locked rows put first, and the project's whole-circuit rows start after it. The planted
-faults run after every row.
+The whole ci2 run took 82 minutes of wall time on 8 cores (504 CPU minutes), against the 60
+minutes aimed at: 2 to build and test, 70 for the rows and 10 for the planted faults. The rows'
+runs add up to about 485 minutes, so on 8 cores they need at least 61. signoff starts runs in the
+order of the rows, the locked file's first, so the project's three whole-circuit runs can start
+only once the eight start-up runs and the flow are under way, about 29 minutes in. In ci2 the
+two dither runs also waited for the eight `reset_release` runs and started 38 and 40 minutes
+in; the project rows now list them right after `modulator_late`. signoff gives each of the five
+planted faults one core (8 over 5), so the rotation fault runs its two quantizer samples one after
+the other.
 
 ## Use
 
@@ -111,11 +116,12 @@ Two commands do all the set-up on a fresh machine:
 - `make test` is what CI runs: the packages, the builds, the logic and measurement tests, then
   `signoff run` on every configuration in `signoff/` (`dac_array.toml`, then `shimra.toml`).
 
-Other targets: `make layout` (GDS under `build/layout/` and `doc/dac_array.png`), `make model`
-(the model's Verilator build), `make plot` (`doc/modulator_tt.png` from the record of
-`make modulator`), `make settle-plot` (`doc/settle_tt.png`), `make records` (the model's long
-records and their plots, outside CI, about 3 CPU minutes, `doc/model_records.rst`), `make
-results` (`doc/results.rst` from a whole signoff run's values), `make crossed` (the crossed
+Other targets: `make layout` (GDS under `build/layout/` and `doc/dac_array.png`), `make model` (the
+model's Verilator build), `make plot` (`doc/modulator_tt.png` from the record of `make modulator`),
+`make settle-plot` (`doc/settle_tt.png`), `make records` (the model's long records and their plots,
+outside CI, about 3 CPU minutes, `doc/model_records.rst`), `make reset-study` (how err_pct spreads
+in the model when rst_n is released later, outside CI, from the block figures of `make records`),
+`make results` (`doc/results.rst` from a whole signoff run's values), `make crossed` (the crossed
 corners, outside CI, about 40 CPU minutes, table in `doc/crossed_corners.rst`). The DWA logic's
 stock OpenROAD flow (`flow/run.sh`) and its reset test (`tb/dwa_reset.sh`) run as benches of
 `signoff/shimra.toml`.
