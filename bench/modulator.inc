@@ -4,8 +4,8 @@
 * and 1.356 mA at the default, in 22% less CPU time. Block benches keep the default.
 .options reltol=2e-3
 * Largest step a 25th of the clock period: 1 ns in fast mode, as before, and 4 ns in low power,
-* whose long quiet phases took most of its points (at tt 45 CPU minutes against 55 in run ci, err_pct
-* 0.154% against 0.111%, the same supply current).
+* whose long quiet phases took most of its points (at tt in whole CI runs, 37 minutes in run ci2
+* against 55 in run ci; err_pct 0.154% against 0.111%, the same supply current).
 .param max_step={clock_period / 25}
 .csparam max_step={max_step}
 .include bench/whole.inc
