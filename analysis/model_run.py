@@ -37,7 +37,8 @@ def ideal():
     }
 
 
-def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors=True, seed=1, cycles=0):
+def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors=True, seed=1, cycles=0,
+               codes_only=False):
     """The runner's parameter list, in the order that model/shimra_run.sv reads it."""
     if mode not in PERIOD:
         raise ModelError(f"mode must be fast or lowpower, not {mode}")
@@ -57,36 +58,55 @@ def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors
         raise ModelError(f"block figures incomplete: {error!r}") from error
     if len(caps) != UNITS or len(errors_v) != UNITS:
         raise ModelError("block figures need eight unit capacitors a side and eight threshold errors")
-    values += [float(dwa), float(dither), float(rotate), float(errors), float(errors), float(seed), float(cycles)]
+    values += [float(dwa), float(dither), float(rotate), float(errors), float(errors), float(seed), float(cycles),
+               float(codes_only)]
     if not all(np.isfinite(values)):
         raise ModelError("a block figure is not a number")
     return values
 
 
-def run(figures, inputs, folder, **options):
-    """Codes (y[n], the decision on inputs[n]), v1 and v2 of every cycle."""
+def read_output(path, cycles, codes_only):
+    text = path.read_text()
+    if codes_only:
+        codes = np.frombuffer(text.encode(), dtype=np.uint8).astype(int) - ord("0")
+        if len(codes) != cycles or np.any((codes < 0) | (codes > UNITS)):
+            raise ModelError(f"model wrote {len(codes)} codes, {cycles} expected, or a code outside 0 to 8")
+        return {"codes": codes}
+    width = 36
+    raw = np.frombuffer(text.encode(), dtype=np.uint8)
+    if len(raw) != width * cycles:
+        raise ModelError(f"model wrote {len(raw) / width:g} lines, {cycles} expected")
+    raw = raw.reshape(cycles, width)
+    if np.any(raw[:, [1, 18]] != ord(" ")) or np.any(raw[:, 35] != ord("\n")):
+        raise ModelError("model output garbled")
+    codes = raw[:, 0].astype(int) - ord("0")
+    if np.any((codes < 0) | (codes > UNITS)):
+        raise ModelError("model wrote a code outside 0 to 8")
+    states = np.frombuffer(bytes.fromhex(raw[:, np.r_[2:18, 19:35]].tobytes().decode()), dtype=">f8")
+    return {"codes": codes, "v1": states[0::2].astype(float), "v2": states[1::2].astype(float)}
+
+
+def run(figures, inputs, folder, codes_only=False, **options):
+    """Codes (y[n], the decision on inputs[n]), and unless codes_only v1 and v2 after cycle n."""
     if not BINARY.exists():
         raise ModelError(f"{BINARY} is missing: run make model")
     inputs = np.asarray(inputs, dtype=float)
     if inputs.ndim != 1 or len(inputs) == 0 or not np.all(np.isfinite(inputs)):
         raise ModelError("the input record must be a non-empty sequence of numbers")
-    values = parameters(figures, cycles=len(inputs), **options)
+    values = parameters(figures, cycles=len(inputs), codes_only=codes_only, **options)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=folder) as work:
         work = Path(work)
-        (work / "parameters.txt").write_text("".join(f"{value:.12g}\n" for value in values + [SENTINEL]))
-        np.savetxt(work / "input.txt", inputs, fmt="%.9e")
-        command = [str(BINARY), f"+params={work / 'parameters.txt'}", f"+input={work / 'input.txt'}",
+        (work / "parameters.txt").write_text("".join(f"{value:.17g}\n" for value in values + [SENTINEL]))
+        (work / "input.bin").write_bytes(inputs.astype(">f8").tobytes())
+        command = [str(BINARY), f"+params={work / 'parameters.txt'}", f"+input={work / 'input.bin'}",
                    f"+output={work / 'output.txt'}"]
         result = subprocess.run(command, capture_output=True, text=True, cwd=work,
                                 env={**os.environ, "OMP_NUM_THREADS": "1"})
         if result.returncode != 0:
             raise ModelError(f"model failed: {result.stdout[-500:]} {result.stderr[-500:]}")
-        output = np.loadtxt(work / "output.txt", ndmin=2)
-    if output.shape != (len(inputs), 3):
-        raise ModelError(f"model wrote {output.shape[0]} cycles, {len(inputs)} expected")
-    return {"codes": output[:, 0].astype(int), "v1": output[:, 1], "v2": output[:, 2]}
+        return read_output(work / "output.txt", len(inputs), codes_only)
 
 
 def sine(cycles, amplitude, tone_bin, record=None):

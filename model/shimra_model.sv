@@ -113,7 +113,7 @@ module shimra_model (
       v1 <= 0.0;
       v2 <= 0.0;
       code <= 4'd4;
-      pointer <= 3'd4;
+      pointer <= 3'd0;
       turn <= 3'd0;
       random <= 16'hace1;
       state = 64'h9e3779b97f4a7c15 ^ longint'(seed);

@@ -1,7 +1,7 @@
 // Runs the model over an input record and writes the code, v1 and v2 of every cycle.
 module shimra_run;
 
-  localparam int PARAMETERS = 41;
+  localparam int PARAMETERS = 42;
   localparam real SENTINEL = 271828.0;
 
   logic clk = 1'b0;
@@ -17,7 +17,9 @@ module shimra_run;
   real   value [PARAMETERS];
   real   check;
   int    cycles;
+  bit    codes_only;
   int    got;
+  logic [63:0] bits;
 
   // PARAMETERS
   // One number a line in the order below, then the sentinel; written by analysis/model_run.py.
@@ -55,6 +57,7 @@ module shimra_run;
     model.noise_on = value[38] != 0.0;
     model.seed = int'(value[39]);
     cycles = int'(value[40]);
+    codes_only = value[41] != 0.0;
   endtask
 
   initial begin
@@ -65,7 +68,7 @@ module shimra_run;
     if (parameters_file == 0) $fatal(1, "model: cannot open %s", parameters_path);
     load();
     $fclose(parameters_file);
-    input_file = $fopen(input_path, "r");
+    input_file = $fopen(input_path, "rb");
     if (input_file == 0) $fatal(1, "model: cannot open %s", input_path);
     output_file = $fopen(output_path, "w");
     if (output_file == 0) $fatal(1, "model: cannot open %s", output_path);
@@ -73,12 +76,19 @@ module shimra_run;
     // a falling edge, not an initial value, so that every simulator runs the reset branch
     #1 rst_n = 1'b0;
     #1 rst_n = 1'b1;
+
+    // RECORDS
+    // Reals pass as their IEEE bits, exact and quick to parse: eight bytes, most significant
+    // first, for each input, and hex in the output. With codes_only set the output is one hex digit
+    // a cycle.
     for (int cycle = 0; cycle < cycles; cycle++) begin
-      got = $fscanf(input_file, "%f", x);
-      if (got != 1) $fatal(1, "model: input %0d of %0d missing in %s", cycle + 1, cycles, input_path);
+      got = $fread(bits, input_file);
+      if (got != 8) $fatal(1, "model: input %0d of %0d missing in %s", cycle + 1, cycles, input_path);
+      x = $bitstoreal(bits);
       #1 clk = 1'b1;
       #1 clk = 1'b0;
-      $fwrite(output_file, "%0d %.6e %.6e\n", code, v1, v2);
+      if (codes_only) $fwrite(output_file, "%h", code);
+      else $fwrite(output_file, "%h %h %h\n", code, $realtobits(v1), $realtobits(v2));
     end
     $fclose(input_file);
     $fclose(output_file);
