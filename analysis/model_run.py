@@ -14,6 +14,9 @@ UNITS = 8
 
 # sampling period, fast and low-power mode
 PERIOD = {"fast": 50e-9, "lowpower": 200e-9}
+OSR = {"fast": 16, "lowpower": 32}
+# corner of the flicker excess's first-order noise, over the band edge
+FLICKER_CORNER = 0.1
 # Phase 2 loses its two non-overlap gaps and the delay of p2d to the settling time. phase_gaps
 # reads each gap at 0.42 to 0.69 ns and p2d 0.47 to 0.73 ns after p2 over the corners (ci), so
 # 2 ns covers all three at every corner.
@@ -27,7 +30,7 @@ class ModelError(RuntimeError):
 def ideal():
     """Block figures of the ideal loop: every error off, nominal capacitors."""
     ota = {"dc_gain": 1e9, "loop_ugb_hz": 1e12, "slew_v_per_s": 1e15, "out_max_v": 10.0,
-           "noise_v2_per_hz": 0.0, "noise_rms_v": 0.0}
+           "noise_v2_per_hz": 0.0, "noise_rms_v": 0.0, "flicker_excess_v2": 0.0}
     return {
         "ota1": {"fast": ota, "lowpower": ota}, "ota2": {"fast": ota, "lowpower": ota},
         "summer_weights": [1.0, 3.0, 1.0], "dither_weight": 0.025,
@@ -37,9 +40,32 @@ def ideal():
     }
 
 
-def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors=True, seed=1, cycles=0,
-               codes_only=False):
-    """The runner's parameter list, in the order that model/shimra_run.sv reads it."""
+def flicker(figures, mode):
+    """Pole and step of the first-order noise at x whose in-band power is the OTAs' flicker excess.
+
+    OTA1's excess passes to x as it is: its noise reaches the output through 2 z^-1 - z^-2, one in
+    band. OTA2's enters v2 as C_s2 / C_int2 v_n and the output through a2 (1 - z^-1), so referred
+    to x its power is multiplied by (C_s2 / C_int2 a2 2 sin(pi / (2 OSR)))^2, taken at the band edge
+    where the first integrator's gain is least: 0.087 in fast mode and 0.022 in low power for the
+    built 1.5 and 1, and less where 1/f noise lies, near DC.
+    """
+    ratio = figures["c_s2_f"] / figures["c_int2_f"]
+    second = (ratio * figures["summer_weights"][2] * 2 * np.sin(np.pi / (2 * OSR[mode]))) ** 2
+    power = figures["ota1"][mode]["flicker_excess_v2"] + second * figures["ota2"][mode]["flicker_excess_v2"]
+    if not power >= 0:
+        raise ModelError(f"flicker excess {power!r} is not a power")
+    edge = np.pi / OSR[mode]
+    pole = np.exp(-FLICKER_CORNER * edge)
+    in_band = 2 / np.pi * np.arctan((1 + pole) / (1 - pole) * np.tan(edge / 2))
+    return pole, np.sqrt(power * (1 - pole ** 2) / in_band)
+
+
+def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors=True, noise=None, seed=1,
+               cycles=0, codes_only=False):
+    """The runner's parameter list, in the order that model/shimra_run.sv reads it.
+
+    errors switches settling and noise together; noise, when given, switches noise alone.
+    """
     if mode not in PERIOD:
         raise ModelError(f"mode must be fast or lowpower, not {mode}")
     try:
@@ -50,7 +76,7 @@ def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors
         values = [PERIOD[mode] / 2 - GAPS]
         for ota in (ota1, ota2):
             values += [ota["dc_gain"], ota["loop_ugb_hz"], ota["slew_v_per_s"], ota["out_max_v"], ota["noise_rms_v"]]
-        values += [figures["ktc_rms_v"]] + caps
+        values += [figures["ktc_rms_v"], *flicker(figures, mode)] + caps
         values += [figures["c_int1_f"], figures["c_s2_f"], figures["c_int2_f"]]
         values += [figures["summer_weights"][1], figures["summer_weights"][2], figures["dither_weight"]]
         values += errors_v
@@ -58,7 +84,8 @@ def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors
         raise ModelError(f"block figures incomplete: {error!r}") from error
     if len(caps) != UNITS or len(errors_v) != UNITS:
         raise ModelError("block figures need eight unit capacitors a side and eight threshold errors")
-    values += [float(dwa), float(dither), float(rotate), float(errors), float(errors), float(seed), float(cycles),
+    noise = errors if noise is None else noise
+    values += [float(dwa), float(dither), float(rotate), float(errors), float(noise), float(seed), float(cycles),
                float(codes_only)]
     if not all(np.isfinite(values)):
         raise ModelError("a block figure is not a number")

@@ -141,6 +141,12 @@ def sfdr_db(sequence, osr, tone_bin, points=None):
     return 10 * np.log10(spectrum[lobe].max() / spectrum[spur_bin]), spur_bin
 
 
+def noise_power(sequence, osr, tone_bin, points=None):
+    """In-band power outside the tone's lobe and the DC bins, on the scale of power_spectrum()."""
+    spectrum, _, others = _bands(sequence, osr, tone_bin, points)
+    return float(spectrum[others].sum())
+
+
 # CODE RECORD FILES
 
 def write_record(path, sequence):

@@ -20,6 +20,7 @@ module shimra_model (
   real out_max1, out_max2;            // differential output where the gain has halved
   real noise1, noise2;                // OTA input-referred rms noise per sample
   real ktc;                           // sampling noise referred to x, rms per sample
+  real flicker_pole, flicker_step;    // in-band flicker excess referred to x
   real unit_cap [8];                  // unit capacitors, mean of both sides
   real c_int1, c_s2, c_int2;
   real a1, a2;                        // summer weights relative to x
@@ -33,6 +34,7 @@ module shimra_model (
   logic [15:0] random;
   logic [2:0]  turn;
   logic [2:0]  pointer;
+  real         flicker;
 
   // SEEDED NORMAL SAMPLES
   // Our own generator, so that Icarus and Verilator draw the same sequence.
@@ -100,6 +102,11 @@ module shimra_model (
   // LOOP
   // Decision in phase 1 on x + a1 v1 + a2 v2 + d, then in phase 2 the selected units transfer
   // to integrator 1 and v1 to integrator 2. The thresholds in use were sampled at the previous strobe.
+  //
+  // An integrator keeps an OTA's input noise v_n as the charge C_s v_n, so v1 takes
+  // noise1 C_s / C_int1 and v2 noise2 C_s2 / C_int2 a cycle, not the momentary phase-2 output
+  // v_n (1 + C_s / C_int). The flicker excess is a slow first-order noise added to the sampled
+  // input, where it passes unshaped as OTA1's does in band; the runner sets its in-band power.
   always @(posedge clk or negedge rst_n) begin
     real dither;
     real sampled;
@@ -116,13 +123,15 @@ module shimra_model (
       pointer <= 3'd0;
       turn <= 3'd0;
       random <= 16'hace1;
+      flicker = 0.0;
       state = 64'h9e3779b97f4a7c15 ^ longint'(seed);
     end else begin
       random <= {random[14:0], random[15] ^ random[13] ^ random[12] ^ random[10] ^ (random == 16'd0)};
       turn <= {random[14], random[9], random[4]};
 
       dither = dither_en ? dither_amplitude * (2.0 * (random[7] ? 1.0 : -1.0) + (random[0] ? 1.0 : -1.0)) / 3.0 : 0.0;
-      sampled = x + (noise_on ? ktc * normal() : 0.0);
+      if (noise_on) flicker = flicker_pole * flicker + flicker_step * normal();
+      sampled = x + (noise_on ? ktc * normal() + flicker : 0.0);
       level = sampled + a1 * v1 + a2 * v2 + dither;
       count = quantize(level, turn);
       selected = units(count, dwa_en ? pointer : 3'd0);
@@ -135,9 +144,9 @@ module shimra_model (
         sum_cap += unit_cap[k];
         charge += unit_cap[k] * (sampled - (selected[k] ? FULL_SCALE : -FULL_SCALE));
       end
-      v1_next = integrate(v1, charge / c_int1 + (noise_on ? noise1 * (1.0 + sum_cap / c_int1) * normal() : 0.0),
+      v1_next = integrate(v1, charge / c_int1 + (noise_on ? sum_cap / c_int1 * noise1 * normal() : 0.0),
                           sum_cap / c_int1, gain1, ugb1, slew1, out_max1);
-      v2 <= integrate(v2, c_s2 / c_int2 * v1 + (noise_on ? noise2 * (1.0 + c_s2 / c_int2) * normal() : 0.0),
+      v2 <= integrate(v2, c_s2 / c_int2 * v1 + (noise_on ? c_s2 / c_int2 * noise2 * normal() : 0.0),
                       c_s2 / c_int2, gain2, ugb2, slew2, out_max2);
       v1 <= v1_next;
     end

@@ -1,7 +1,7 @@
 // Runs the model over an input record and writes the code, v1 and v2 of every cycle.
 module shimra_run;
 
-  localparam int PARAMETERS = 42;
+  localparam int PARAMETERS = 44;
   localparam real SENTINEL = 271828.0;
 
   logic clk = 1'b0;
@@ -19,10 +19,16 @@ module shimra_run;
   int    cycles;
   bit    codes_only;
   int    got;
+  int    taken;
   logic [63:0] bits;
 
   // PARAMETERS
   // One number a line in the order below, then the sentinel; written by analysis/model_run.py.
+  function automatic real take();
+    taken++;
+    return value[taken - 1];
+  endfunction
+
   task automatic load();
     foreach (value[index]) begin
       got = $fscanf(parameters_file, "%f", value[index]);
@@ -30,34 +36,38 @@ module shimra_run;
     end
     got = $fscanf(parameters_file, "%f", check);
     if (got != 1 || check != SENTINEL) $fatal(1, "model: %s does not end with the sentinel after %0d parameters", parameters_path, PARAMETERS);
-    model.settle_time = value[0];
-    model.gain1 = value[1];
-    model.ugb1 = value[2];
-    model.slew1 = value[3];
-    model.out_max1 = value[4];
-    model.noise1 = value[5];
-    model.gain2 = value[6];
-    model.ugb2 = value[7];
-    model.slew2 = value[8];
-    model.out_max2 = value[9];
-    model.noise2 = value[10];
-    model.ktc = value[11];
-    for (int k = 0; k < 8; k++) model.unit_cap[k] = value[12 + k];
-    model.c_int1 = value[20];
-    model.c_s2 = value[21];
-    model.c_int2 = value[22];
-    model.a1 = value[23];
-    model.a2 = value[24];
-    model.dither_amplitude = value[25];
-    for (int k = 0; k < 8; k++) model.threshold_error[k] = value[26 + k];
-    model.dwa_en = value[34] != 0.0;
-    model.dither_en = value[35] != 0.0;
-    model.rotate_en = value[36] != 0.0;
-    model.settling_on = value[37] != 0.0;
-    model.noise_on = value[38] != 0.0;
-    model.seed = int'(value[39]);
-    cycles = int'(value[40]);
-    codes_only = value[41] != 0.0;
+    taken = 0;
+    model.settle_time = take();
+    model.gain1 = take();
+    model.ugb1 = take();
+    model.slew1 = take();
+    model.out_max1 = take();
+    model.noise1 = take();
+    model.gain2 = take();
+    model.ugb2 = take();
+    model.slew2 = take();
+    model.out_max2 = take();
+    model.noise2 = take();
+    model.ktc = take();
+    model.flicker_pole = take();
+    model.flicker_step = take();
+    for (int k = 0; k < 8; k++) model.unit_cap[k] = take();
+    model.c_int1 = take();
+    model.c_s2 = take();
+    model.c_int2 = take();
+    model.a1 = take();
+    model.a2 = take();
+    model.dither_amplitude = take();
+    for (int k = 0; k < 8; k++) model.threshold_error[k] = take();
+    model.dwa_en = take() != 0.0;
+    model.dither_en = take() != 0.0;
+    model.rotate_en = take() != 0.0;
+    model.settling_on = take() != 0.0;
+    model.noise_on = take() != 0.0;
+    model.seed = int'(take());
+    cycles = int'(take());
+    codes_only = take() != 0.0;
+    if (taken != PARAMETERS) $fatal(1, "model: %0d parameters taken, %0d read", taken, PARAMETERS);
   endtask
 
   initial begin

@@ -9,7 +9,8 @@ CASES = HERE.parent.parent / "tests" / "cases" / "spectrum"
 sys.path.insert(0, str(HERE.parent))
 
 from spectrum import (DC_BINS, LOBE, SpectrumError, band_edge, blackman_harris,  # noqa: E402
-                      coherent_bin, power_spectrum, read_record, sfdr_db, sndr_db, write_record)
+                      coherent_bin, noise_power, power_spectrum, read_record, sfdr_db, sndr_db,
+                      write_record)
 
 AMPLITUDE = 0.4
 SEED = 1
@@ -103,6 +104,33 @@ def test_sndr_ignores_dc_and_out_of_band_tones():
     spur = AMPLITUDE * 1e-3
     record = tone(points, bin_) + tone(points, 2 * bin_, spur) + 0.1 + tone(points, edge + LOBE, 0.1)
     assert sndr_db(record, osr, bin_) == pytest.approx(60.0, abs=1e-6)
+
+
+# IN-BAND NOISE
+
+@pytest.mark.parametrize("sigma", [0.001, 0.002])
+def test_noise_power_of_white_noise_beside_a_tone(sigma):
+    # s^2 over the counted bins' share of bins 1 to N / 2; sigma 1 and 2 mV differ by 4 in power
+    points, osr = 2 ** 17, 16
+    bin_ = coherent_bin(points, osr)
+    noise = np.random.default_rng(SEED).normal(0, sigma, points)
+    expected = sigma ** 2 * counted_bins(points, osr) / (points / 2)
+    assert noise_power(tone(points, bin_) + noise, osr, bin_) == pytest.approx(expected, rel=0.06)
+
+
+def test_noise_power_leaves_out_tone_dc_and_out_of_band():
+    points, osr = 2 ** 14, 16
+    bin_ = coherent_bin(points, osr)
+    spur = AMPLITUDE * 1e-3
+    record = tone(points, bin_) + tone(points, 2 * bin_, spur) + 0.1 + tone(points, band_edge(points, osr) + LOBE, 0.1)
+    assert noise_power(record, osr, bin_) == pytest.approx(spur ** 2 / 2, rel=1e-6)
+
+
+def test_noise_power_of_garbled_record_is_rejected():
+    record = tone(2 ** 12, 29)
+    record[7] = np.nan
+    with pytest.raises(SpectrumError, match="garbled"):
+        noise_power(record, 16, 29)
 
 
 # SFDR
