@@ -13,6 +13,8 @@ band runs from bin 1 to the band edge N / (2 OSR).
   scale.
 - SFDR: the tone's peak bin over the largest bin of the band outside the tone's lobe and the DC
   bins. Both are coherent tones, so peak bins compare their powers.
+- Harmonics: the power of the nine bins at the harmonic's bin, folded into 0 to N / 2, over the
+  tone's nine, power-averaged over records of several noise seeds.
 
 A code record file is text: a first line `points N`, then N lines of one number each. Blank
 lines and '#' comments are not allowed. read_record() refuses a file with fewer lines than
@@ -145,6 +147,48 @@ def noise_power(sequence, osr, tone_bin, points=None):
     """In-band power outside the tone's lobe and the DC bins, on the scale of power_spectrum()."""
     spectrum, _, others = _bands(sequence, osr, tone_bin, points)
     return float(spectrum[others].sum())
+
+
+# HARMONICS
+
+def folded_bin(points, bin_):
+    """Bin that a tone of bin_ cycles over the record lands on once sampling folds it into 0 to N / 2."""
+    folded = bin_ % points
+    return min(folded, points - folded)
+
+
+def harmonic_dbc(records, osr, tone_bin, order, points=None):
+    """Level in dBc and bin of the tone's harmonic of the given order.
+
+    records is one record or a list of records of one length (noise seeds). The harmonic's power is
+    the nine bins of its lobe at the folded bin, the tone's the nine of its own; each is averaged
+    over the records before the ratio is taken, so noise seeds average in power. Noise in the
+    harmonic's lobe counts with it.
+    """
+    if isinstance(records, np.ndarray) and records.ndim == 1:
+        records = [records]
+    records = list(records)
+    if not records:
+        raise SpectrumError("no record to measure harmonics on")
+    if not isinstance(order, (int, np.integer)) or order < 2:
+        raise SpectrumError(f"harmonic order {order!r} is not an integer of 2 or more")
+    lengths = {len(_as_record(record)) for record in records}
+    if len(lengths) != 1:
+        raise SpectrumError(f"records of unequal length {sorted(lengths)}")
+    length = lengths.pop()
+    harmonic = folded_bin(length, order * tone_bin)
+    if harmonic - LOBE <= DC_BINS or harmonic + LOBE > length // 2 or abs(harmonic - tone_bin) <= 2 * LOBE:
+        raise SpectrumError(f"harmonic {order} of bin {tone_bin} folds to bin {harmonic}, where its lobe "
+                            f"meets DC, the Nyquist bin or the tone's lobe")
+    tone_power = 0.0
+    harmonic_power = 0.0
+    for record in records:
+        spectrum, lobe, _ = _bands(record, osr, tone_bin, points)
+        tone_power += spectrum[lobe].sum()
+        harmonic_power += spectrum[harmonic - LOBE:harmonic + LOBE + 1].sum()
+    if harmonic_power <= 0 or tone_power <= 0:
+        raise SpectrumError("no power at the tone or its harmonic")
+    return 10 * np.log10(harmonic_power / tone_power), harmonic
 
 
 # CODE RECORD FILES

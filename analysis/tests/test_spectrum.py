@@ -9,8 +9,8 @@ CASES = HERE.parent.parent / "tests" / "cases" / "spectrum"
 sys.path.insert(0, str(HERE.parent))
 
 from spectrum import (DC_BINS, LOBE, SpectrumError, band_edge, blackman_harris,  # noqa: E402
-                      coherent_bin, noise_power, power_spectrum, read_record, sfdr_db, sndr_db,
-                      write_record)
+                      coherent_bin, folded_bin, harmonic_dbc, noise_power, power_spectrum,
+                      read_record, sfdr_db, sndr_db, write_record)
 
 AMPLITUDE = 0.4
 SEED = 1
@@ -173,6 +173,61 @@ The band edge of 2^14 points at OSR 16 is bin 512; bins 0 to 4 are DC and its le
         sfdr, found = sfdr_db(record, osr, bin_)
         assert found == found_bin, spur_bin
         assert sfdr == pytest.approx(level, abs=1e-6), spur_bin
+
+
+# HARMONICS
+
+@pytest.mark.parametrize("second, third", [(-70.0, -90.0), (-90.0, -70.0)])
+def test_harmonics_at_their_levels_and_bins(second, third):
+    points, osr = 2 ** 14, 16
+    bin_ = coherent_bin(points, osr)
+    record = (tone(points, bin_) + tone(points, 2 * bin_, AMPLITUDE * 10 ** (second / 20), 1.1)
+              + tone(points, 3 * bin_, AMPLITUDE * 10 ** (third / 20), 0.7))
+    assert harmonic_dbc(record, osr, bin_, 2) == (pytest.approx(second, abs=0.01), 2 * bin_)
+    assert harmonic_dbc(record, osr, bin_, 3) == (pytest.approx(third, abs=0.01), 3 * bin_)
+
+
+def test_harmonic_above_half_the_rate_folds():
+    # bin 1499 of 4096: the third harmonic at 4497 aliases to 401, the second at 2998 to 1098
+    points, bin_ = 4096, 1499
+    phase = 2 * np.pi * np.arange(points) / points
+    record = AMPLITUDE * (np.sin(bin_ * phase) + 1e-3 * np.sin(3 * bin_ * phase) + 1e-4 * np.sin(2 * bin_ * phase))
+    assert folded_bin(points, 3 * bin_) == 401
+    assert harmonic_dbc(record, 1, bin_, 3) == (pytest.approx(-60.0, abs=0.01), 401)
+    assert harmonic_dbc(record, 1, bin_, 2) == (pytest.approx(-80.0, abs=0.01), 1098)
+
+
+def test_harmonic_averages_records_in_power():
+    # -60 and -70 dBc average to 10 log10((1e-6 + 1e-7) / 2) = -62.6 dBc, not to -65
+    points, osr = 2 ** 14, 16
+    bin_ = coherent_bin(points, osr)
+    records = [tone(points, bin_) + tone(points, 3 * bin_, AMPLITUDE * 10 ** (level / 20)) for level in (-60, -70)]
+    assert harmonic_dbc(records, osr, bin_, 3)[0] == pytest.approx(10 * np.log10(0.55e-6), abs=0.01)
+
+
+def test_garbled_harmonic_input_is_rejected():
+    points, osr = 2 ** 12, 16
+    bin_ = coherent_bin(points, osr)
+    record = tone(points, bin_)
+    garbled = record.copy()
+    garbled[3] = np.inf
+    with pytest.raises(SpectrumError, match="garbled"):
+        harmonic_dbc([record, garbled], osr, bin_, 3)
+    with pytest.raises(SpectrumError, match="unequal"):
+        harmonic_dbc([record, record[:2048]], osr, bin_, 3)
+    with pytest.raises(SpectrumError, match="no record"):
+        harmonic_dbc([], osr, bin_, 3)
+    for order in (1, 2.5):
+        with pytest.raises(SpectrumError, match="order"):
+            harmonic_dbc(record, osr, bin_, order)
+
+
+@pytest.mark.parametrize("bin_, order", [(1365, 2), (1024, 4), (1023, 2)])
+def test_harmonic_on_dc_nyquist_or_the_tone_is_rejected(bin_, order):
+    # 2 x 1365 folds to 1366, beside the tone; 4 x 1024 to DC; 2 x 1023 beside N / 2
+    record = tone(4096, bin_)
+    with pytest.raises(SpectrumError, match="folds"):
+        harmonic_dbc(record, 1, bin_, order)
 
 
 # REJECTED RECORDS
