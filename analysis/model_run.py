@@ -33,11 +33,21 @@ def ideal():
            "noise_v2_per_hz": 0.0, "noise_rms_v": 0.0, "flicker_excess_v2": 0.0}
     return {
         "ota1": {"fast": ota, "lowpower": ota}, "ota2": {"fast": ota, "lowpower": ota},
-        "summer_weights": [1.0, 3.0, 1.0], "dither_weight": 0.025,
-        "threshold_error_v": [0.0] * UNITS,
+        "summer_weights": [1.0, 3.0, 1.0], "dither_weight": 0.025, "summer_gain": 1.0,
+        "c1": 2 / 3, "c2": 1.5, "tap_scale": 1.0, "rotation_residual": 0.0,
+        "threshold_error_v": [0.0] * UNITS, "comparator_error_v": [0.0] * UNITS,
+        "comparator_offset_v": [0.0] * UNITS,
         "unit_cap_f": {"p": [125e-15] * UNITS, "n": [125e-15] * UNITS},
         "c_int1_f": 1.5e-12, "c_s2_f": 0.375e-12, "c_int2_f": 0.25e-12, "ktc_rms_v": 0.0,
     }
+
+
+def check_comparator_errors(figures):
+    """comparator_error_v must be comparator_offset_v referred to x through summer_gain."""
+    latch = np.asarray(figures["comparator_offset_v"], dtype=float)
+    referred = np.asarray(figures["comparator_error_v"], dtype=float)
+    if latch.shape != referred.shape or not np.allclose(referred * figures["summer_gain"], latch, rtol=0.01, atol=1e-5):
+        raise ModelError("comparator_error_v is not comparator_offset_v / summer_gain")
 
 
 def flicker(figures, mode):
@@ -72,18 +82,24 @@ def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors
         ota1 = figures["ota1"][mode]
         ota2 = figures["ota2"][mode]
         caps = [(p + n) / 2 for p, n in zip(figures["unit_cap_f"]["p"], figures["unit_cap_f"]["n"], strict=True)]
-        errors_v = list(figures["threshold_error_v"])
+        threshold_errors = list(figures["threshold_error_v"])
+        comparator_errors = list(figures["comparator_error_v"])
+        check_comparator_errors(figures)
         values = [PERIOD[mode] / 2 - GAPS]
         for ota in (ota1, ota2):
             values += [ota["dc_gain"], ota["loop_ugb_hz"], ota["slew_v_per_s"], ota["out_max_v"], ota["noise_rms_v"]]
         values += [figures["ktc_rms_v"], *flicker(figures, mode)] + caps
-        values += [figures["c_int1_f"], figures["c_s2_f"], figures["c_int2_f"]]
+        values += [figures["c_int1_f"], figures["c_s2_f"], figures["c_int2_f"], figures["c1"], figures["c2"]]
         values += [figures["summer_weights"][1], figures["summer_weights"][2], figures["dither_weight"]]
-        values += errors_v
-    except (KeyError, TypeError, ValueError) as error:
+        values += [figures["tap_scale"]] + threshold_errors + comparator_errors + [figures["rotation_residual"]]
+    except (KeyError, TypeError, ValueError, IndexError) as error:
         raise ModelError(f"block figures incomplete: {error!r}") from error
-    if len(caps) != UNITS or len(errors_v) != UNITS:
-        raise ModelError("block figures need eight unit capacitors a side and eight threshold errors")
+    if len(caps) != UNITS or len(threshold_errors) != UNITS or len(comparator_errors) != UNITS:
+        raise ModelError("block figures need eight unit capacitors a side, eight threshold errors and eight comparator errors")
+    if not (figures["c1"] > 0 and figures["c2"] > 0 and figures["tap_scale"] > 0):
+        raise ModelError("c1, c2 and tap_scale must be positive")
+    if not 0 <= figures["rotation_residual"] < 1:
+        raise ModelError(f"rotation_residual {figures['rotation_residual']!r} is not a share of the move")
     noise = errors if noise is None else noise
     values += [float(dwa), float(dither), float(rotate), float(errors), float(noise), float(seed), float(cycles),
                float(codes_only)]

@@ -23,9 +23,13 @@ module shimra_model (
   real flicker_pole, flicker_step;    // in-band flicker excess referred to x
   real unit_cap [8];                  // unit capacitors, mean of both sides
   real c_int1, c_s2, c_int2;
+  real c1, c2;                        // integrator gains, settled transfers
   real a1, a2;                        // summer weights relative to x
   real dither_amplitude;              // largest dither, in x units
-  real threshold_error [8];           // comparator k's offset referred to x
+  real tap_scale;                     // threshold spacing over nominal
+  real threshold_error [8];           // error that stays with threshold j, referred to x
+  real comparator_error [8];          // comparator k's offset referred to x
+  real rotation_residual;             // share of a rotation move left at the next strobe
   bit  dwa_en, dither_en, rotate_en;
   bit  settling_on, noise_on;
   int  seed;
@@ -33,6 +37,7 @@ module shimra_model (
   // STATE
   logic [15:0] random;
   logic [2:0]  turn;
+  logic [2:0]  previous_turn;
   logic [2:0]  pointer;
   real         flicker;
 
@@ -52,16 +57,23 @@ module shimra_model (
   endfunction
 
   // QUANTIZER
-  // Comparator k sits on threshold (k + turn) mod 8 and fires above it plus its own offset; the
+  // Threshold j as the taps set it, whatever comparator holds it.
+  function automatic real tap(int j);
+    return tap_scale * (real'(j) - 3.5) * STEP + threshold_error[j];
+  endfunction
+
+  // Comparator k holds threshold j = (k + rotation) mod 8 and fires above it plus its own offset.
+  // Moved from threshold i at this strobe, it still sits rotation_residual (T_i - T_j) off. The
   // logic counts the comparators that fired.
-  function automatic int quantize(real level, logic [2:0] rotation);
+  function automatic int quantize(real level, logic [2:0] rotation, logic [2:0] previous);
     int fired;
-    int j;
+    int i, j;
     real threshold;
     fired = 0;
     for (int k = 0; k < 8; k++) begin
       j = (k + (rotate_en ? int'(rotation) : 0)) % 8;
-      threshold = (real'(j) - 3.5) * STEP + threshold_error[k];
+      i = (k + (rotate_en ? int'(previous) : 0)) % 8;
+      threshold = tap(j) + comparator_error[k] + rotation_residual * (tap(i) - tap(j));
       if (level > threshold) fired++;
     end
     return fired;
@@ -76,14 +88,15 @@ module shimra_model (
   endfunction
 
   // SWITCHED-CAPACITOR INTEGRATOR
-  // Finite gain moves the pole and the gain (ratio c = Cs/Cint, loop gain gain/(1 + c)). Phase 2
-  // then slews until the remaining error decays at the loop's time constant, and the output clips.
-  function automatic real integrate(real start, real charge, real ratio, real gain, real ugb,
+  // Finite gain moves the pole (ratio c = Cs/Cint, loop gain gain/(1 + c)). The step is the
+  // settled change from a start of zero, as the transient figures measure c1 and c2, so the
+  // finite gain's loss of step is already in it. Phase 2 slews until the remaining error decays
+  // at the loop's time constant, and the output clips.
+  function automatic real integrate(real start, real step, real ratio, real gain, real ugb,
                                     real slew, real out_max);
-    real pole, scale, target, jump, tau, sign, slewing, value;
+    real pole, target, jump, tau, sign, slewing, value;
     pole = (1.0 + 1.0 / gain) / (1.0 + (1.0 + ratio) / gain);
-    scale = 1.0 / (1.0 + (1.0 + ratio) / gain);
-    target = pole * start + scale * charge;
+    target = pole * start + step;
     jump = target - start;
     tau = 1.0 / (6.283185307179586 * ugb);
     sign = jump < 0.0 ? -1.0 : 1.0;
@@ -114,7 +127,7 @@ module shimra_model (
     int count;
     logic [7:0] selected;
     real sum_cap;
-    real charge;
+    real step;
     real v1_next;
     if (!rst_n) begin
       v1 <= 0.0;
@@ -122,32 +135,38 @@ module shimra_model (
       code <= 4'd4;
       pointer <= 3'd0;
       turn <= 3'd0;
+      previous_turn <= 3'd0;
       random <= 16'hace1;
       flicker = 0.0;
       state = 64'h9e3779b97f4a7c15 ^ longint'(seed);
     end else begin
       random <= {random[14:0], random[15] ^ random[13] ^ random[12] ^ random[10] ^ (random == 16'd0)};
       turn <= {random[14], random[9], random[4]};
+      previous_turn <= turn;
 
       dither = dither_en ? dither_amplitude * (2.0 * (random[7] ? 1.0 : -1.0) + (random[0] ? 1.0 : -1.0)) / 3.0 : 0.0;
       if (noise_on) flicker = flicker_pole * flicker + flicker_step * normal();
       sampled = x + (noise_on ? ktc * normal() + flicker : 0.0);
       level = sampled + a1 * v1 + a2 * v2 + dither;
-      count = quantize(level, turn);
+      count = quantize(level, turn, previous_turn);
       selected = units(count, dwa_en ? pointer : 3'd0);
       if (dwa_en) pointer <= pointer + 3'(count);
       code <= 4'(count);
 
+      // FIRST INTEGRATOR
+      // Each unit takes its share of the array in the measured c1, so the units' spread is the
+      // DAC's mismatch and c1 their mean gain.
       sum_cap = 0.0;
-      charge = 0.0;
-      for (int k = 0; k < 8; k++) begin
-        sum_cap += unit_cap[k];
-        charge += unit_cap[k] * (sampled - (selected[k] ? FULL_SCALE : -FULL_SCALE));
-      end
-      v1_next = integrate(v1, charge / c_int1 + (noise_on ? sum_cap / c_int1 * noise1 * normal() : 0.0),
-                          sum_cap / c_int1, gain1, ugb1, slew1, out_max1);
-      v2 <= integrate(v2, c_s2 / c_int2 * v1 + (noise_on ? c_s2 / c_int2 * noise2 * normal() : 0.0),
-                      c_s2 / c_int2, gain2, ugb2, slew2, out_max2);
+      for (int k = 0; k < 8; k++) sum_cap += unit_cap[k];
+      step = 0.0;
+      for (int k = 0; k < 8; k++) step += c1 * unit_cap[k] / sum_cap * (sampled - (selected[k] ? FULL_SCALE : -FULL_SCALE));
+      if (noise_on) step += sum_cap / c_int1 * noise1 * normal();
+      v1_next = integrate(v1, step, sum_cap / c_int1, gain1, ugb1, slew1, out_max1);
+
+      // SECOND INTEGRATOR
+      step = c2 * v1;
+      if (noise_on) step += c_s2 / c_int2 * noise2 * normal();
+      v2 <= integrate(v2, step, c_s2 / c_int2, gain2, ugb2, slew2, out_max2);
       v1 <= v1_next;
     end
   end

@@ -1,7 +1,7 @@
 // Runs the model over an input record and writes the code, v1 and v2 of every cycle.
 module shimra_run;
 
-  localparam int PARAMETERS = 44;
+  localparam int PARAMETERS = 56;
   localparam real SENTINEL = 271828.0;
 
   logic clk = 1'b0;
@@ -55,10 +55,15 @@ module shimra_run;
     model.c_int1 = take();
     model.c_s2 = take();
     model.c_int2 = take();
+    model.c1 = take();
+    model.c2 = take();
     model.a1 = take();
     model.a2 = take();
     model.dither_amplitude = take();
-    for (int k = 0; k < 8; k++) model.threshold_error[k] = take();
+    model.tap_scale = take();
+    for (int j = 0; j < 8; j++) model.threshold_error[j] = take();
+    for (int k = 0; k < 8; k++) model.comparator_error[k] = take();
+    model.rotation_residual = take();
     model.dwa_en = take() != 0.0;
     model.dither_en = take() != 0.0;
     model.rotate_en = take() != 0.0;

@@ -58,6 +58,95 @@ def test_slow_integrator_loses_resolution(tmp_path, gain, ugb, slew, ceiling):
     assert spectrum.sndr_db(levels(result), 16, tone) < ceiling
 
 
+# INTEGRATOR AND SUMMER FIGURES
+# From reset with ideal OTAs: x = 0.05 decides code 4, so v1 takes c1 x (four units up, four down),
+# and v2 takes c2 v1 a cycle later.
+
+def test_c1_and_c2_come_from_the_figures(tmp_path):
+    figures = model_run.ideal()
+    figures["c1"], figures["c2"] = 0.7, 1.8
+    result = model_run.run(figures, np.full(2, 0.05), tmp_path, errors=False)
+    assert result["codes"][0] == 4
+    assert result["v1"][0] == pytest.approx(0.7 * 0.05, rel=1e-12)
+    assert result["v2"][1] == pytest.approx(1.8 * 0.7 * 0.05, rel=1e-12)
+
+
+def test_units_share_the_measured_c1(tmp_path):
+    # units 0 to 3 high from the pointer at reset: v1 = c1 (x - 0.8 (sum of 0 to 3 - sum of 4 to 7) / sum)
+    figures = model_run.ideal()
+    spread = np.array([1.02, 0.99, 1.01, 1.0, 0.98, 1.0, 1.03, 0.97])
+    figures["unit_cap_f"] = {"p": list(125e-15 * spread), "n": list(125e-15 * spread)}
+    result = model_run.run(figures, np.full(1, 0.05), tmp_path, errors=False)
+    dac = 0.8 * (spread[:4].sum() - spread[4:].sum()) / spread.sum()
+    assert result["v1"][0] == pytest.approx(2 / 3 * (0.05 - dac), rel=1e-12)
+
+
+# THRESHOLD ERRORS
+# A bow of 40 mV across the thresholds (an even error, as a common-mode scaling of the taps gives)
+# stays with the thresholds and makes H2; carried by the comparators, the rotation shapes it.
+
+def bow():
+    return list(0.04 * (((np.arange(8) - 3.5) / 3.5) ** 2 - 0.5))
+
+
+def second_harmonic(figures, folder):
+    points = 2 ** 16
+    tone = spectrum.coherent_bin(points, 16)
+    result = model_run.run(figures, model_run.sine(points, 0.4, tone), folder, errors=False, codes_only=True)
+    return spectrum.harmonic_dbc(levels(result), 16, tone, 2)[0]
+
+
+def test_threshold_errors_stay_with_their_thresholds(tmp_path):
+    held = model_run.ideal()
+    held["threshold_error_v"] = bow()
+    rotated = model_run.ideal()
+    rotated["comparator_error_v"] = rotated["comparator_offset_v"] = bow()
+    assert second_harmonic(held, tmp_path) > -85
+    assert second_harmonic(rotated, tmp_path) < -92
+
+
+def test_rotation_residual_raises_the_swings(tmp_path):
+    # a move of up to seven steps leaves 5% of 1.4 V, 70 mV, at the next strobe
+    points = 2 ** 16
+    tone = spectrum.coherent_bin(points, 16)
+    swings = []
+    for residual in (0.0, 0.05):
+        figures = model_run.ideal()
+        figures["rotation_residual"] = residual
+        result = model_run.run(figures, model_run.sine(points, 0.4, tone), tmp_path, errors=False, dither=True)
+        swings.append(np.max(np.abs(result["v2"][64:])))
+    assert swings[1] > 1.3 * swings[0]
+
+
+def test_comparator_errors_must_match_the_offsets(tmp_path):
+    figures = model_run.ideal()
+    figures["comparator_offset_v"] = [0.002] * 8
+    figures["summer_gain"] = 0.125
+    figures["comparator_error_v"] = [0.002] * 8
+    with pytest.raises(model_run.ModelError, match="summer_gain"):
+        model_run.run(figures, np.zeros(16), tmp_path)
+    figures["comparator_error_v"] = [0.016] * 8
+    model_run.run(figures, np.zeros(16), tmp_path)
+
+
+@pytest.mark.parametrize("key", ["c1", "c2", "tap_scale", "rotation_residual", "comparator_error_v",
+                                 "threshold_error_v", "summer_weights"])
+def test_missing_figure_fails(tmp_path, key):
+    figures = model_run.ideal()
+    del figures[key]
+    with pytest.raises(model_run.ModelError):
+        model_run.run(figures, np.zeros(16), tmp_path)
+
+
+@pytest.mark.parametrize("key, value", [("rotation_residual", 1.0), ("rotation_residual", -0.01), ("c1", 0.0),
+                                        ("tap_scale", -1.0)])
+def test_figure_out_of_range_fails(tmp_path, key, value):
+    figures = model_run.ideal()
+    figures[key] = value
+    with pytest.raises(model_run.ModelError):
+        model_run.run(figures, np.zeros(16), tmp_path)
+
+
 def test_incomplete_figures_fail(tmp_path):
     figures = model_run.ideal()
     del figures["ota2"]
