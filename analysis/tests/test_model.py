@@ -239,3 +239,16 @@ def test_ota2_flicker_excess_referred_at_the_band_edge(tmp_path, mode, referred)
 def test_negative_flicker_excess_fails(tmp_path):
     with pytest.raises(model_run.ModelError):
         model_run.run(noisy_figures("fast", flicker1=-1e-6), np.zeros(16), tmp_path)
+
+
+# MODEL BENCH
+
+def test_bench_reads_dwa_on_the_harmonics(tmp_path):
+    # 0.3% unit spread: plain thermometer selection leaves H2 and H3 near -70 dBc, DWA near the floor
+    import model_bench
+    figures = model_run.ideal()
+    spread = 1 + 0.003 * np.random.default_rng(3).standard_normal(8)
+    figures["unit_cap_f"] = {"p": list(125e-15 * spread), "n": list(125e-15 * spread)}
+    result = model_bench.figures_of_model(figures, tmp_path, 2 ** 16, 1)
+    assert result["h2_thermometer_dbc"] > -80 and result["h3_thermometer_dbc"] > -80
+    assert result["h2_fast_dbc"] < -90 and result["h3_fast_dbc"] < -90
