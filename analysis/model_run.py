@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "Vshimra_run"
 SENTINEL = 271828.0
+OPEN = 1e30              # the model's bound where a code has no threshold
 FULL_SCALE = 0.8
 UNITS = 8
 
@@ -71,7 +72,7 @@ def flicker(figures, mode):
 
 
 def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors=True, noise=None, seed=1,
-               cycles=0, codes_only=False):
+               cycles=0, codes_only=False, replay=False, pointer=0):
     """The runner's parameter list, in the order that model/shimra_run.sv reads it.
 
     errors switches settling and noise together; noise, when given, switches noise alone.
@@ -102,54 +103,112 @@ def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors
         raise ModelError(f"rotation_residual {figures['rotation_residual']!r} is not a share of the move")
     noise = errors if noise is None else noise
     values += [float(dwa), float(dither), float(rotate), float(errors), float(noise), float(seed), float(cycles),
-               float(codes_only)]
+               float(codes_only), float(replay), float(pointer)]
     if not all(np.isfinite(values)):
         raise ModelError("a block figure is not a number")
     return values
 
 
-def read_output(path, cycles, codes_only):
+def read_output(path, cycles, codes_only, reals=2):
     text = path.read_text()
     if codes_only:
         codes = np.frombuffer(text.encode(), dtype=np.uint8).astype(int) - ord("0")
         if len(codes) != cycles or np.any((codes < 0) | (codes > UNITS)):
             raise ModelError(f"model wrote {len(codes)} codes, {cycles} expected, or a code outside 0 to 8")
         return {"codes": codes}
-    width = 36
+    width = 2 + 17 * reals
     raw = np.frombuffer(text.encode(), dtype=np.uint8)
     if len(raw) != width * cycles:
         raise ModelError(f"model wrote {len(raw) / width:g} lines, {cycles} expected")
     raw = raw.reshape(cycles, width)
-    if np.any(raw[:, [1, 18]] != ord(" ")) or np.any(raw[:, 35] != ord("\n")):
+    if np.any(raw[:, 1:width - 1:17] != ord(" ")) or np.any(raw[:, width - 1] != ord("\n")):
         raise ModelError("model output garbled")
     codes = raw[:, 0].astype(int) - ord("0")
     if np.any((codes < 0) | (codes > UNITS)):
         raise ModelError("model wrote a code outside 0 to 8")
-    states = np.frombuffer(bytes.fromhex(raw[:, np.r_[2:18, 19:35]].tobytes().decode()), dtype=">f8")
-    return {"codes": codes, "v1": states[0::2].astype(float), "v2": states[1::2].astype(float)}
+    columns = np.concatenate([np.arange(2 + 17 * index, 18 + 17 * index) for index in range(reals)])
+    values = np.frombuffer(bytes.fromhex(raw[:, columns].tobytes().decode()), dtype=">f8").astype(float)
+    return {"codes": codes, "reals": values.reshape(cycles, reals)}
 
 
-def run(figures, inputs, folder, codes_only=False, **options):
-    """Codes (y[n], the decision on inputs[n]), and unless codes_only v1 and v2 after cycle n."""
+def simulate(values, inputs, folder, reals):
     if not BINARY.exists():
         raise ModelError(f"{BINARY} is missing: run make model")
-    inputs = np.asarray(inputs, dtype=float)
-    if inputs.ndim != 1 or len(inputs) == 0 or not np.all(np.isfinite(inputs)):
-        raise ModelError("the input record must be a non-empty sequence of numbers")
-    values = parameters(figures, cycles=len(inputs), codes_only=codes_only, **options)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=folder) as work:
         work = Path(work)
         (work / "parameters.txt").write_text("".join(f"{value:.17g}\n" for value in values + [SENTINEL]))
-        (work / "input.bin").write_bytes(inputs.astype(">f8").tobytes())
+        (work / "input.bin").write_bytes(np.ascontiguousarray(inputs, dtype=">f8").tobytes())
         command = [str(BINARY), f"+params={work / 'parameters.txt'}", f"+input={work / 'input.bin'}",
                    f"+output={work / 'output.txt'}"]
         result = subprocess.run(command, capture_output=True, text=True, cwd=work,
                                 env={**os.environ, "OMP_NUM_THREADS": "1"})
         if result.returncode != 0:
             raise ModelError(f"model failed: {result.stdout[-500:]} {result.stderr[-500:]}")
-        return read_output(work / "output.txt", len(inputs), codes_only)
+        return read_output(work / "output.txt", len(inputs), reals == 0, reals)
+
+
+def run(figures, inputs, folder, codes_only=False, **options):
+    """Codes (y[n], the decision on inputs[n]), and unless codes_only v1 and v2 after cycle n."""
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.ndim != 1 or len(inputs) == 0 or not np.all(np.isfinite(inputs)):
+        raise ModelError("the input record must be a non-empty sequence of numbers")
+    values = parameters(figures, cycles=len(inputs), codes_only=codes_only, **options)
+    output = simulate(values, inputs, folder, 0 if codes_only else 2)
+    if codes_only:
+        return output
+    return {"codes": output["codes"], "v1": output["reals"][:, 0], "v2": output["reals"][:, 1]}
+
+
+def replay(figures, record, folder, mode="fast", dwa=True, pointer=0):
+    """The model's one-step prediction of a record of the circuit, by the model's own equations.
+
+    record holds equal-length arrays: x[n], the input sampled at the end of phase 1, code[n], the
+    decision on it, and v1[n] and v2[n], the integrator outputs then. Each cycle starts from the
+    record's v1[n] and v2[n] and takes its x[n] and code[n], with settling on, noise and dither
+    off, and the DWA pointer advanced by the record's codes from pointer (0 after the logic's
+    reset). Returns v1_next[n] and v2_next[n], the prediction of v1[n + 1] and v2[n + 1];
+    level[n] = x[n] + a1 v1[n] + a2 v2[n]; and low[n] and high[n], the interval in which the
+    model's quantizer puts level[n] for code[n] (-inf below code 0, inf above code 8).
+    """
+    try:
+        columns = [np.asarray(record[name], dtype=float) for name in ("x", "code", "v1", "v2")]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"replay record incomplete: {error!r}") from error
+    if any(column.ndim != 1 for column in columns) or len({len(column) for column in columns}) != 1 or not len(columns[0]):
+        raise ModelError("replay record needs x, code, v1 and v2 of one, equal, non-zero length")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise ModelError("replay record holds a value that is not a number")
+    codes = columns[1]
+    if np.any((codes != np.round(codes)) | (codes < 0) | (codes > UNITS)):
+        raise ModelError("replay record holds a code that is not a whole number from 0 to 8")
+    if pointer not in range(UNITS):
+        raise ModelError(f"DWA pointer {pointer!r} is not 0 to 7")
+    cycles = len(codes)
+    values = parameters(figures, mode=mode, dwa=dwa, dither=False, errors=True, noise=False, cycles=cycles,
+                        replay=True, pointer=pointer)
+    output = simulate(values, np.column_stack(columns), folder, 5)
+    if np.any(output["codes"] != codes):
+        raise ModelError("model did not take the record's codes")
+    reals = output["reals"]
+    low = np.where(reals[:, 3] <= -OPEN, -np.inf, reals[:, 3])
+    high = np.where(reals[:, 4] >= OPEN, np.inf, reals[:, 4])
+    return {"v1_next": reals[:, 0], "v2_next": reals[:, 1], "level": reals[:, 2], "low": low, "high": high}
+
+
+def replay_figures(record, prediction):
+    """Residuals of the one-step prediction (rms, mV) and the share of decisions outside the model's interval (%)."""
+    v1 = np.asarray(record["v1"], dtype=float)
+    v2 = np.asarray(record["v2"], dtype=float)
+    if len(v1) < 2 or len(v1) != len(prediction["v1_next"]) or len(v2) != len(v1):
+        raise ModelError("record and prediction differ in length, or hold fewer than two cycles")
+    outside = (prediction["level"] < prediction["low"]) | (prediction["level"] > prediction["high"])
+    return {
+        "v1_residual_mv": 1000 * float(np.sqrt(np.mean((prediction["v1_next"][:-1] - v1[1:]) ** 2))),
+        "v2_residual_mv": 1000 * float(np.sqrt(np.mean((prediction["v2_next"][:-1] - v2[1:]) ** 2))),
+        "outside_pct": 100 * float(np.mean(outside)),
+    }
 
 
 def sine(cycles, amplitude, tone_bin, record=None):

@@ -3,13 +3,21 @@ module shimra_model (
     input  logic clk,
     input  logic rst_n,
     input  real  x,              // differential input sampled at the end of phase 1
+    input  logic replay,         // take each cycle's code, v1 and v2 from a record
+    input  logic [3:0] replay_code,
+    input  real  replay_v1,
+    input  real  replay_v2,
     output logic [3:0] code,     // y[n] during cycle n + 1, as the circuit registers it
     output real  v1,             // integrator outputs, differential
-    output real  v2
+    output real  v2,
+    output real  quantizer_input,  // of cycle n, in replay
+    output real  interval_low,     // where the quantizer puts quantizer_input for y[n], in replay
+    output real  interval_high
 );
 
   localparam real FULL_SCALE = 0.8;
   localparam real STEP       = 0.2;
+  localparam real OPEN       = 1.0e30;   // no threshold below code 0 or above code 8
 
   // PARAMETERS
   // Set by the runner from the block figures of the corner and sample before reset is released.
@@ -30,6 +38,7 @@ module shimra_model (
   real threshold_error [8];           // error that stays with threshold j, referred to x
   real comparator_error [8];          // comparator k's offset referred to x
   real rotation_residual;             // share of a rotation move left at the next strobe
+  logic [2:0] reset_pointer;          // DWA pointer at reset, 0 as in the logic
   bit  dwa_en, dither_en, rotate_en;
   bit  settling_on, noise_on;
   int  seed;
@@ -79,6 +88,23 @@ module shimra_model (
     return fired;
   endfunction
 
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Largest distance of threshold j's comparator from tap(j). A record holds no rotation state,
+  // so any comparator and any move to j are allowed for.
+  function automatic real margin(int j);
+    real largest_error, largest_move;
+    largest_error = 0.0;
+    largest_move = 0.0;
+    for (int k = 0; k < 8; k++) begin
+      if (magnitude(comparator_error[k]) > largest_error) largest_error = magnitude(comparator_error[k]);
+      if (magnitude(tap(k) - tap(j)) > largest_move) largest_move = magnitude(tap(k) - tap(j));
+    end
+    return largest_error + rotation_residual * largest_move;
+  endfunction
+
   // UNIT SELECTION
   function automatic logic [7:0] units(int level, logic [2:0] start);
     logic [15:0] span;
@@ -115,6 +141,8 @@ module shimra_model (
   // LOOP
   // Decision in phase 1 on x + a1 v1 + a2 v2 + d, then in phase 2 the selected units transfer
   // to integrator 1 and v1 to integrator 2. The thresholds in use were sampled at the previous strobe.
+  // In replay the cycle starts from the record's v1 and v2 and takes its code, so v1 and v2 after
+  // the edge are the one-step prediction of the record's next cycle.
   //
   // An integrator keeps an OTA's input noise v_n as the charge C_s v_n, so v1 takes
   // noise1 C_s / C_int1 and v2 noise2 C_s2 / C_int2 a cycle, not the momentary phase-2 output
@@ -123,7 +151,8 @@ module shimra_model (
   always @(posedge clk or negedge rst_n) begin
     real dither;
     real sampled;
-    real level;
+    real start1, start2;
+    real summed;
     int count;
     logic [7:0] selected;
     real sum_cap;
@@ -133,7 +162,10 @@ module shimra_model (
       v1 <= 0.0;
       v2 <= 0.0;
       code <= 4'd4;
-      pointer <= 3'd0;
+      quantizer_input <= 0.0;
+      interval_low <= 0.0;
+      interval_high <= 0.0;
+      pointer <= reset_pointer;
       turn <= 3'd0;
       previous_turn <= 3'd0;
       random <= 16'hace1;
@@ -147,8 +179,15 @@ module shimra_model (
       dither = dither_en ? dither_amplitude * (2.0 * (random[7] ? 1.0 : -1.0) + (random[0] ? 1.0 : -1.0)) / 3.0 : 0.0;
       if (noise_on) flicker = flicker_pole * flicker + flicker_step * normal();
       sampled = x + (noise_on ? ktc * normal() + flicker : 0.0);
-      level = sampled + a1 * v1 + a2 * v2 + dither;
-      count = quantize(level, turn, previous_turn);
+      start1 = replay ? replay_v1 : v1;
+      start2 = replay ? replay_v2 : v2;
+      summed = sampled + a1 * start1 + a2 * start2 + dither;
+      count = replay ? int'(replay_code) : quantize(summed, turn, previous_turn);
+      if (replay) begin
+        quantizer_input <= summed;
+        interval_low <= count == 0 ? -OPEN : tap(count - 1) - margin(count - 1);
+        interval_high <= count == 8 ? OPEN : tap(count) + margin(count);
+      end
       selected = units(count, dwa_en ? pointer : 3'd0);
       if (dwa_en) pointer <= pointer + 3'(count);
       code <= 4'(count);
@@ -161,12 +200,12 @@ module shimra_model (
       step = 0.0;
       for (int k = 0; k < 8; k++) step += c1 * unit_cap[k] / sum_cap * (sampled - (selected[k] ? FULL_SCALE : -FULL_SCALE));
       if (noise_on) step += sum_cap / c_int1 * noise1 * normal();
-      v1_next = integrate(v1, step, sum_cap / c_int1, gain1, ugb1, slew1, out_max1);
+      v1_next = integrate(start1, step, sum_cap / c_int1, gain1, ugb1, slew1, out_max1);
 
       // SECOND INTEGRATOR
-      step = c2 * v1;
+      step = c2 * start1;
       if (noise_on) step += c_s2 / c_int2 * noise2 * normal();
-      v2 <= integrate(v2, step, c_s2 / c_int2, gain2, ugb2, slew2, out_max2);
+      v2 <= integrate(start2, step, c_s2 / c_int2, gain2, ugb2, slew2, out_max2);
       v1 <= v1_next;
     end
   end

@@ -1,16 +1,21 @@
 // Runs the model over an input record and writes the code, v1 and v2 of every cycle.
 module shimra_run;
 
-  localparam int PARAMETERS = 56;
+  localparam int PARAMETERS = 58;
   localparam real SENTINEL = 271828.0;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   real  x = 0.0;
+  logic replay = 1'b0;
+  logic [3:0] replay_code = 4'd0;
+  real  replay_v1 = 0.0;
+  real  replay_v2 = 0.0;
   logic [3:0] code;
-  real  v1, v2;
+  real  v1, v2, quantizer_input, interval_low, interval_high;
 
-  shimra_model model (.clk, .rst_n, .x, .code, .v1, .v2);
+  shimra_model model (.clk, .rst_n, .x, .replay, .replay_code, .replay_v1, .replay_v2, .code, .v1, .v2,
+                      .quantizer_input, .interval_low, .interval_high);
 
   string parameters_path, input_path, output_path;
   int    parameters_file, input_file, output_file;
@@ -20,7 +25,7 @@ module shimra_run;
   bit    codes_only;
   int    got;
   int    taken;
-  logic [63:0] bits;
+  logic [63:0] bits, code_bits, v1_bits, v2_bits;
 
   // PARAMETERS
   // One number a line in the order below, then the sentinel; written by analysis/model_run.py.
@@ -72,6 +77,8 @@ module shimra_run;
     model.seed = int'(take());
     cycles = int'(take());
     codes_only = take() != 0.0;
+    replay = take() != 0.0;
+    model.reset_pointer = 3'(int'(take()));
     if (taken != PARAMETERS) $fatal(1, "model: %0d parameters taken, %0d read", taken, PARAMETERS);
   endtask
 
@@ -94,15 +101,23 @@ module shimra_run;
 
     // RECORDS
     // Reals pass as their IEEE bits, exact and quick to parse: eight bytes, most significant
-    // first, for each input, and hex in the output. With codes_only set the output is one hex digit
-    // a cycle.
+    // first, for each input, and hex in the output. An input cycle is x, or in replay x, the code,
+    // v1 and v2. With codes_only set the output is one hex digit a cycle.
     for (int cycle = 0; cycle < cycles; cycle++) begin
       got = $fread(bits, input_file);
-      if (got != 8) $fatal(1, "model: input %0d of %0d missing in %s", cycle + 1, cycles, input_path);
+      if (replay) got += $fread(code_bits, input_file) + $fread(v1_bits, input_file) + $fread(v2_bits, input_file);
+      if (got != (replay ? 32 : 8)) $fatal(1, "model: input %0d of %0d missing in %s", cycle + 1, cycles, input_path);
       x = $bitstoreal(bits);
+      if (replay) begin
+        replay_code = 4'(int'($bitstoreal(code_bits)));
+        replay_v1 = $bitstoreal(v1_bits);
+        replay_v2 = $bitstoreal(v2_bits);
+      end
       #1 clk = 1'b1;
       #1 clk = 1'b0;
       if (codes_only) $fwrite(output_file, "%h", code);
+      else if (replay) $fwrite(output_file, "%h %h %h %h %h %h\n", code, $realtobits(v1), $realtobits(v2),
+                               $realtobits(quantizer_input), $realtobits(interval_low), $realtobits(interval_high));
       else $fwrite(output_file, "%h %h %h\n", code, $realtobits(v1), $realtobits(v2));
     end
     $fclose(input_file);

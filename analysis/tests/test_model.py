@@ -252,3 +252,108 @@ def test_bench_reads_dwa_on_the_harmonics(tmp_path):
     result = model_bench.figures_of_model(figures, tmp_path, 2 ** 16, 1)
     assert result["h2_thermometer_dbc"] > -80 and result["h3_thermometer_dbc"] > -80
     assert result["h2_fast_dbc"] < -90 and result["h3_fast_dbc"] < -90
+
+
+# REPLAY
+# A record the model wrote itself, with settling on and every static error planted, replays with
+# no residual and no decision outside; C_int1 one unit large (13 in place of 12, c1 12/13 as the
+# transient figure reads it) leaves a residual of several mV in v1.
+
+REPLAY_POINTS = 4096
+
+
+def planted_figures():
+    figures = model_run.ideal()
+    spread = 1 + 0.003 * np.random.default_rng(5).standard_normal(8)
+    figures["unit_cap_f"] = {"p": list(125e-15 * spread), "n": list(125e-15 * spread[::-1])}
+    ota = {"dc_gain": 1800.0, "loop_ugb_hz": 80e6, "slew_v_per_s": 1.4e8, "out_max_v": 0.9,
+           "noise_v2_per_hz": 0.0, "noise_rms_v": 1e-3, "flicker_excess_v2": 1e-7}
+    figures["ota1"] = figures["ota2"] = {"fast": ota, "lowpower": ota}
+    figures["ktc_rms_v"] = 1e-3
+    figures["comparator_offset_v"] = [0.002, -0.001, 0.0005, -0.003, 0.001, 0.0, -0.002, 0.0025]
+    figures["summer_gain"] = 0.125
+    figures["comparator_error_v"] = [offset / 0.125 for offset in figures["comparator_offset_v"]]
+    figures["threshold_error_v"] = [0.004, -0.006, 0.002, 0.0, 0.003, -0.002, 0.005, -0.004]
+    figures["tap_scale"] = 1.03
+    figures["rotation_residual"] = 0.05
+    return figures
+
+
+def model_record(figures, folder):
+    inputs = model_run.sine(REPLAY_POINTS, 0.4, 7, 4096)
+    result = model_run.run(figures, inputs, folder, noise=False)
+    return {"x": inputs, "code": result["codes"], "v1": np.concatenate([[0.0], result["v1"][:-1]]),
+            "v2": np.concatenate([[0.0], result["v2"][:-1]])}
+
+
+def test_model_record_replays_exactly(tmp_path):
+    figures = planted_figures()
+    record = model_record(figures, tmp_path)
+    prediction = model_run.replay(figures, record, tmp_path)
+    assert np.array_equal(prediction["v1_next"][:-1], record["v1"][1:])
+    assert np.array_equal(prediction["v2_next"][:-1], record["v2"][1:])
+    assert prediction["level"] == pytest.approx(record["x"] + 3 * record["v1"] + record["v2"], abs=1e-15)
+    result = model_run.replay_figures(record, prediction)
+    assert result == {"v1_residual_mv": 0.0, "v2_residual_mv": 0.0, "outside_pct": 0.0}
+    assert set(record["code"]) >= {2, 3, 4, 5, 6}
+
+
+def test_integrating_capacitor_one_unit_large_fails_replay(tmp_path):
+    figures = planted_figures()
+    record = model_record(figures, tmp_path)
+    figures["c_int1_f"] *= 13 / 12
+    figures["c1"] *= 12 / 13
+    result = model_run.replay_figures(record, model_run.replay(figures, record, tmp_path))
+    assert result["v1_residual_mv"] > 3
+    assert result["v2_residual_mv"] < 1e-6
+
+
+def test_decision_interval_of_each_code(tmp_path):
+    # threshold j at tap_scale (j - 3.5) 0.2 + threshold_error[j], widened by the largest
+    # comparator error and by the residual of the largest move to j
+    figures = planted_figures()
+    codes = np.arange(9)
+    record = {"x": np.zeros(9), "code": codes, "v1": np.zeros(9), "v2": np.zeros(9)}
+    prediction = model_run.replay(figures, record, tmp_path)
+    taps = 1.03 * (np.arange(8) - 3.5) * 0.2 + np.array(figures["threshold_error_v"])
+    margins = 0.024 + 0.05 * np.max(np.abs(taps[:, None] - taps[None, :]), axis=1)
+    assert prediction["low"][0] == -np.inf and prediction["high"][8] == np.inf
+    assert prediction["low"][1:] == pytest.approx(taps - margins, abs=1e-12)
+    assert prediction["high"][:8] == pytest.approx(taps + margins, abs=1e-12)
+
+
+def test_decision_outside_its_interval_is_counted(tmp_path):
+    figures = model_run.ideal()
+    record = {"x": np.array([0.05, 0.05, 0.25, -0.5]), "code": np.array([4, 5, 5, 4]),
+              "v1": np.zeros(4), "v2": np.zeros(4)}
+    result = model_run.replay_figures(record, model_run.replay(figures, record, tmp_path))
+    assert result["outside_pct"] == 50.0
+
+
+def test_replay_follows_the_records_dwa_pointer(tmp_path):
+    # from pointer 3, code 2 drives units 3 and 4; then the pointer sits at 5
+    figures = model_run.ideal()
+    spread = np.array([1.0, 1.0, 1.0, 1.2, 1.1, 0.9, 1.0, 0.8])
+    figures["unit_cap_f"] = {"p": list(125e-15 * spread), "n": list(125e-15 * spread)}
+    record = {"x": np.zeros(2), "code": np.array([2, 1]), "v1": np.zeros(2), "v2": np.zeros(2)}
+    prediction = model_run.replay(figures, record, tmp_path, pointer=3)
+    first = 2 / 3 * -0.8 * (spread[3] + spread[4] - spread[[0, 1, 2, 5, 6, 7]].sum()) / spread.sum()
+    second = 2 / 3 * -0.8 * (spread[5] - spread[[0, 1, 2, 3, 4, 6, 7]].sum()) / spread.sum()
+    assert prediction["v1_next"] == pytest.approx([first, second], rel=1e-12)
+
+
+@pytest.mark.parametrize("change", ["missing", "short", "nan", "code", "fraction"])
+def test_garbled_replay_record_fails(tmp_path, change):
+    record = {"x": np.zeros(4), "code": np.array([4, 4, 5, 3]), "v1": np.zeros(4), "v2": np.zeros(4)}
+    if change == "missing":
+        del record["v2"]
+    elif change == "short":
+        record["v1"] = np.zeros(3)
+    elif change == "nan":
+        record["x"][2] = np.nan
+    elif change == "code":
+        record["code"][1] = 9
+    else:
+        record["code"] = np.array([4, 4.5, 5, 3])
+    with pytest.raises(model_run.ModelError):
+        model_run.replay(model_run.ideal(), record, tmp_path)
