@@ -68,8 +68,8 @@ settle-plot: deps layout
 
 # LONG MODEL RECORDS
 # Outside CI: the model bench at tt with nominal devices, then spectra, SNDR against level, DWA
-# against thermometer selection, 2^20 points and overload on its block figures. Writes the plots
-# and doc/model_records.rst.
+# against thermometer selection, 2^20 points, overload, and SFDR and H3 against the unit sigma
+# (doc/sfdr_sigma.png) on its block figures. Writes the plots and doc/model_records.rst.
 FIGURES := $(BUILD)/signoff/shimra.sim.model/spec/model/tt/figures.json
 records: deps model layout
 	$(SIGNOFF) sim signoff/shimra.toml model --corner tt --samples 0 -j 1

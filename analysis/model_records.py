@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Long model records for the datasheet: spectra, SNDR against input level, DWA against plain
-thermometer selection, 2^20 points, overload and recovery.
+thermometer selection, 2^20 points, overload and recovery, and SFDR and H3 against the unit
+capacitors' mismatch.
 
 usage: model_records.py FIGURES DOC
 
@@ -27,6 +28,12 @@ OSR = {"fast": 16, "lowpower": 32}
 RATE = {"fast": 20e6, "lowpower": 5e6}
 LEVELS_DB = [-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1.5, -1, -0.5, 0]
 SIZE = (6, 4)
+# Unit sigma from the kit's combined models (0.47%um/sqrt(area), 7.75 um unit) to its older MIM
+# model (2.8%um); four seeded draws of both sides' units at each.
+SIGMAS = [0.0006, 0.001, 0.0015, 0.002, 0.0025, 0.003, 0.0036]
+KIT_SIGMAS = {"combined models": 0.0006, "older MIM model": 0.0036}
+DRAWS = 4
+HARMONIC_FRACTION = 0.1
 
 
 def levels(result):
@@ -59,6 +66,60 @@ def plot_spectrum(records, path, title):
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7, loc="lower right")
     axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plot.close(figure)
+
+
+def drawn_units(figures, sigma, draw):
+    """Both sides' units drawn around the measured mean with relative sigma."""
+    mean = np.mean(figures["unit_cap_f"]["p"] + figures["unit_cap_f"]["n"])
+    generator = np.random.default_rng(draw)
+    return {side: list(mean * (1 + sigma * generator.standard_normal(model_run.UNITS))) for side in ("p", "n")}
+
+
+def mismatch_sweep(figures, work):
+    """SFDR of each draw and H3 power-averaged over the draws, fast mode, DWA on and off."""
+    points = POINTS
+    sfdr_bin = spectrum.coherent_bin(points, OSR["fast"])
+    harmonic_bin = spectrum.coherent_bin(points, OSR["fast"], fraction=HARMONIC_FRACTION)
+    results = {}
+    for dwa in (True, False):
+        for sigma in SIGMAS:
+            sfdr = []
+            harmonic_records = []
+            for draw in range(DRAWS):
+                drawn = {**figures, "unit_cap_f": drawn_units(figures, sigma, draw)}
+                codes = model_run.run(drawn, model_run.sine(points, 0.4, sfdr_bin), work, dwa=dwa, seed=draw,
+                                      codes_only=True)
+                sfdr.append(spectrum.sfdr_db(levels(codes), OSR["fast"], sfdr_bin)[0])
+                codes = model_run.run(drawn, model_run.sine(points, 0.4, harmonic_bin), work, dwa=dwa, seed=draw,
+                                      codes_only=True)
+                harmonic_records.append(levels(codes))
+            h3 = spectrum.harmonic_dbc(harmonic_records, OSR["fast"], harmonic_bin, 3)[0]
+            results[dwa, sigma] = {"sfdr": sfdr, "h3": h3}
+    return results
+
+
+def plot_mismatch(results, path, corner):
+    figure, (left, right) = plot.subplots(1, 2, figsize=(7, 3.2))
+    percent = 100 * np.array(SIGMAS)
+    for dwa, label, colour in ((True, "DWA", "tab:blue"), (False, "thermometer", "tab:red")):
+        for index, sigma in enumerate(SIGMAS):
+            left.plot([percent[index]] * DRAWS, results[dwa, sigma]["sfdr"], ".", color=colour, markersize=3)
+        left.plot(percent, [np.median(results[dwa, sigma]["sfdr"]) for sigma in SIGMAS], color=colour, label=label)
+        right.plot(percent, [results[dwa, sigma]["h3"] for sigma in SIGMAS], marker="o", markersize=3,
+                   color=colour, label=label)
+    for axes in (left, right):
+        for name, sigma in KIT_SIGMAS.items():
+            axes.axvline(100 * sigma, color="gray", linestyle="--", linewidth=0.7)
+        axes.set_xlabel("unit capacitor sigma (%)")
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=7)
+    left.set_ylabel("SFDR (dB), median and draws")
+    right.set_ylabel("H3 (dBc), mean power")
+    figure.suptitle(f"model, fast mode, -6 dBFS, {corner}, {DRAWS} unit draws a point; dashed: kit's combined "
+                    f"and older MIM models", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plot.close(figure)
@@ -132,6 +193,14 @@ def main():
         best = max(points, key=lambda point: point[1])
         rows.append((f"peak SNDR, {mode}", f"{best[1]:.1f} dB at {best[0]} dBFS"))
         rows.append((f"SNDR at 0 dBFS, {mode}", f"{points[-1][1]:.1f} dB"))
+
+    mismatch = mismatch_sweep(figures, work)
+    plot_mismatch(mismatch, doc / "sfdr_sigma.png", corner)
+    for sigma in (0.0006, 0.003, 0.0036):
+        for dwa, name in ((True, "DWA"), (False, "thermometer")):
+            result = mismatch[dwa, sigma]
+            rows.append((f"unit sigma {100 * sigma:.2f}%, {name}: SFDR median, H3",
+                         f"{np.median(result['sfdr']):.1f} dB, {result['h3']:.1f} dBc"))
 
     recovery = overload(figures, work)
     rows.append(("overload: peak v1 at 1.2 x full scale", f"{recovery['peak_v1']:.2f} V"))

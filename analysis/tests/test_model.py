@@ -357,3 +357,17 @@ def test_garbled_replay_record_fails(tmp_path, change):
         record["code"] = np.array([4, 4.5, 5, 3])
     with pytest.raises(model_run.ModelError):
         model_run.replay(model_run.ideal(), record, tmp_path)
+
+
+# MODEL RECORDS
+
+def test_units_drawn_around_the_measured_mean():
+    import model_records
+    figures = model_run.ideal()
+    figures["unit_cap_f"] = {"p": [127e-15] * 8, "n": [128e-15] * 8}
+    draws = [model_records.drawn_units(figures, 0.003, draw) for draw in range(200)]
+    units = np.array([draw[side] for draw in draws for side in ("p", "n")])
+    assert np.mean(units) == pytest.approx(127.5e-15, rel=1e-4)
+    assert np.std(units / 127.5e-15) == pytest.approx(0.003, rel=0.05)
+    assert model_records.drawn_units(figures, 0.003, 7) == draws[7]
+    assert draws[7]["p"] != draws[7]["n"]
