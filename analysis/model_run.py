@@ -93,14 +93,15 @@ def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors
         values += [figures["c_int1_f"], figures["c_s2_f"], figures["c_int2_f"], figures["c1"], figures["c2"]]
         values += [figures["summer_weights"][1], figures["summer_weights"][2], figures["dither_weight"]]
         values += [figures["tap_scale"]] + threshold_errors + comparator_errors + [figures["rotation_residual"]]
+        values = [float(value) for value in values]
+        if not (figures["c1"] > 0 and figures["c2"] > 0 and figures["tap_scale"] > 0):
+            raise ModelError("c1, c2 and tap_scale must be positive")
+        if not 0 <= figures["rotation_residual"] < 1:
+            raise ModelError(f"rotation_residual {figures['rotation_residual']!r} is not a share of the move")
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise ModelError(f"block figures incomplete: {error!r}") from error
     if len(caps) != UNITS or len(threshold_errors) != UNITS or len(comparator_errors) != UNITS:
         raise ModelError("block figures need eight unit capacitors a side, eight threshold errors and eight comparator errors")
-    if not (figures["c1"] > 0 and figures["c2"] > 0 and figures["tap_scale"] > 0):
-        raise ModelError("c1, c2 and tap_scale must be positive")
-    if not 0 <= figures["rotation_residual"] < 1:
-        raise ModelError(f"rotation_residual {figures['rotation_residual']!r} is not a share of the move")
     noise = errors if noise is None else noise
     values += [float(dwa), float(dither), float(rotate), float(errors), float(noise), float(seed), float(cycles),
                float(codes_only), float(replay), float(pointer)]

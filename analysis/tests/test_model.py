@@ -138,7 +138,7 @@ def test_missing_figure_fails(tmp_path, key):
         model_run.run(figures, np.zeros(16), tmp_path)
 
 
-@pytest.mark.parametrize("key, value", [("rotation_residual", 1.0), ("rotation_residual", -0.01), ("c1", 0.0),
+@pytest.mark.parametrize("key, value", [("rotation_residual", 1.0), ("rotation_residual", -0.01), ("c1", 0.0), ("c2", "1.5"),
                                         ("tap_scale", -1.0)])
 def test_figure_out_of_range_fails(tmp_path, key, value):
     figures = model_run.ideal()
