@@ -101,7 +101,8 @@ def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise ModelError(f"block figures incomplete: {error!r}") from error
     if len(caps) != UNITS or len(threshold_errors) != UNITS or len(comparator_errors) != UNITS:
-        raise ModelError("block figures need eight unit capacitors a side, eight threshold errors and eight comparator errors")
+        raise ModelError("block figures need eight unit capacitors a side, eight threshold errors and "
+                         "eight comparator errors")
     noise = errors if noise is None else noise
     values += [float(dwa), float(dither), float(rotate), float(errors), float(noise), float(seed), float(cycles),
                float(codes_only), float(replay), float(pointer)]
@@ -177,7 +178,8 @@ def replay(figures, record, folder, mode="fast", dwa=True, pointer=0):
         columns = [np.asarray(record[name], dtype=float) for name in ("x", "code", "v1", "v2")]
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"replay record incomplete: {error!r}") from error
-    if any(column.ndim != 1 for column in columns) or len({len(column) for column in columns}) != 1 or not len(columns[0]):
+    lengths = {len(column) for column in columns}
+    if any(column.ndim != 1 for column in columns) or len(lengths) != 1 or 0 in lengths:
         raise ModelError("replay record needs x, code, v1 and v2 of one, equal, non-zero length")
     if not all(np.all(np.isfinite(column)) for column in columns):
         raise ModelError("replay record holds a value that is not a number")

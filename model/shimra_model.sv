@@ -198,7 +198,8 @@ module shimra_model (
       sum_cap = 0.0;
       for (int k = 0; k < 8; k++) sum_cap += unit_cap[k];
       step = 0.0;
-      for (int k = 0; k < 8; k++) step += c1 * unit_cap[k] / sum_cap * (sampled - (selected[k] ? FULL_SCALE : -FULL_SCALE));
+      for (int k = 0; k < 8; k++)
+        step += c1 * unit_cap[k] / sum_cap * (sampled - (selected[k] ? FULL_SCALE : -FULL_SCALE));
       if (noise_on) step += sum_cap / c_int1 * noise1 * normal();
       v1_next = integrate(start1, step, sum_cap / c_int1, gain1, ugb1, slew1, out_max1);
 

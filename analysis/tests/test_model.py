@@ -138,8 +138,8 @@ def test_missing_figure_fails(tmp_path, key):
         model_run.run(figures, np.zeros(16), tmp_path)
 
 
-@pytest.mark.parametrize("key, value", [("rotation_residual", 1.0), ("rotation_residual", -0.01), ("c1", 0.0), ("c2", "1.5"),
-                                        ("tap_scale", -1.0)])
+@pytest.mark.parametrize("key, value", [("rotation_residual", 1.0), ("rotation_residual", -0.01), ("c1", 0.0),
+                                        ("c2", "1.5"), ("tap_scale", -1.0)])
 def test_figure_out_of_range_fails(tmp_path, key, value):
     figures = model_run.ideal()
     figures[key] = value
@@ -226,7 +226,8 @@ def test_ota2_noise_is_shaped_by_the_first_integrator(tmp_path, mode):
 def test_flicker_excess_enters_in_band(tmp_path, mode):
     # OTA1's excess at x as it is; a little of it falls in the DC bins and the tone's lobe
     power = 1e-6
-    assert in_band_noise(noisy_figures(mode, flicker1=power), mode, tmp_path) == pytest.approx(power, rel=NOISE_TOLERANCE)
+    measured = in_band_noise(noisy_figures(mode, flicker1=power), mode, tmp_path)
+    assert measured == pytest.approx(power, rel=NOISE_TOLERANCE)
 
 
 @pytest.mark.parametrize("mode, referred", [("fast", 0.0866), ("lowpower", 0.0217)])
