@@ -118,8 +118,9 @@ def plot_mismatch(results, path, corner):
         axes.legend(fontsize=7)
     left.set_ylabel("SFDR (dB), median and draws")
     right.set_ylabel("H3 (dBc), mean power")
-    figure.suptitle(f"model, fast mode, -6 dBFS, {corner}, {DRAWS} unit draws a point; dashed: kit's combined "
-                    f"and older MIM models", fontsize=8)
+    figure.suptitle(f"model, fast mode, -6 dBFS, {corner}, {DRAWS} unit draws a point, SFDR at 0.2 and H3 at "
+                    f"{HARMONIC_FRACTION} of the band\ndashed: the kit's combined models and its older MIM model",
+                    fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plot.close(figure)
