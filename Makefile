@@ -34,7 +34,8 @@ $(BUILD)/tb/dwa_tb: rtl/dwa.sv tb/dwa_tb.sv
 	iverilog -g2012 -o $@ rtl/dwa.sv tb/dwa_tb.sv
 
 # REAL-NUMBER MODEL
-# Verilator: 2^18 cycles in about 1.2 s against 31 s in Icarus
+# Verilator: 2^18 cycles in about 0.6 s with codes alone, 0.8 s with v1 and v2. Icarus gives the
+# same codes and states bit for bit, about 80 s for 2^18 cycles.
 model: $(BUILD)/model/Vshimra_run
 $(BUILD)/model/Vshimra_run: model/shimra_model.sv model/shimra_run.sv
 	rm -rf $(BUILD)/model && mkdir -p $(BUILD)/model
