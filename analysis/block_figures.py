@@ -316,29 +316,51 @@ def extrapolated_trip(second, slopes):
 
 RANGE_FROM_V = 0.6
 RANGE_TOP_V = 1.3
+RANGE_STEPS = 5
+# the slew runs' outputs must hold within this share of their move over their last 5 ns
+SETTLED_SHARE = 1e-3
+WHITE_HZ = 1e6
+RECORD_CYCLES = 2 ** 18
+MODES = {"fast": {"rate_hz": 20e6, "osr": 16}, "lowpower": {"rate_hz": 5e6, "osr": 32}}
+# poly resistors must make their thermal noise: the ladder's tap against 4kT R within these
+LADDER_NOISE_SHARE = (0.8, 1.25)
 
 
-def out_max(rows):
-    """Differential output at which the DC gain falls to half its value at zero output."""
-    zero_out, zero_in, out, inp = rows
-    if len(zero_out) != 2 or len(out) < 3:
-        raise FiguresError("output range: sweep points missing")
-    first = (zero_out[1] - zero_out[0]) / (zero_in[1] - zero_in[0])
-    gain = np.diff(out) / np.diff(inp)
-    middle = (out[1:] + out[:-1]) / 2
-    if not (np.all(np.isfinite(gain)) and math.isfinite(first)) or first <= 0:
+def out_max(points, zero_gain):
+    """Differential output at which the pin gain falls to half its value at zero output.
+
+    points holds (output, gain) pairs in any order, the bisection's."""
+    if not (math.isfinite(zero_gain) and zero_gain > 0):
         raise FiguresError("output range: no gain at zero output")
-    if gain[0] < first / 2:
-        raise FiguresError(f"output range: gain already halved at {middle[0]:.2f} V")
-    below = np.where(gain < first / 2)[0]
+    if len(points) < 2:
+        raise FiguresError("output range: points missing")
+    ordered = sorted(points)
+    levels = np.array([level for level, _ in ordered])
+    gains = np.array([gain for _, gain in ordered])
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains))):
+        raise FiguresError("output range: a point is not a number")
+    half = zero_gain / 2
+    below = np.where(gains < half)[0]
     if len(below) == 0:
-        raise FiguresError(f"output range: gain never halves up to {middle[-1]:.2f} V")
+        raise FiguresError(f"output range: gain never halves up to {levels[-1]:.2f} V")
     j = below[0]
-    return float(np.interp(first / 2, [gain[j], gain[j - 1]], [middle[j], middle[j - 1]]))
+    if j == 0:
+        raise FiguresError(f"output range: gain already halved at {levels[0]:.2f} V")
+    return float(np.interp(half, [gains[j], gains[j - 1]], [levels[j], levels[j - 1]]))
+
+
+def range_points(text):
+    """(output, gain) pairs of the range lines, by OTA and mode."""
+    points = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 5 and parts[0] == "range":
+            points.setdefault((parts[1], parts[2]), []).append((number(parts[3]), number(parts[4])))
+    return points
 
 
 def range_cells(folder):
-    """The phase-2 cells with a split source in each level shift, for the output-range deck."""
+    """The phase-2 cells with a split source in each level shift, for the OTA deck's loop cells."""
     text = open(os.path.join(TEMPLATES, "phase2.inc")).read()
     text = text.replace("plate_p plate_n\n", "plate_p plate_n split\n")
     text = text.replace(".subckt phase2_ota", ".subckt range_ota").replace(".ends phase2_ota", ".ends range_ota")
@@ -352,46 +374,103 @@ def range_cells(folder):
     return path
 
 
+def band_power(frequency, density, low, high):
+    """Integral of a density from low to high, a power law between its points."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(frequency) < 2 or len(frequency) != len(density) or not np.all(np.diff(frequency) > 0):
+        raise FiguresError("noise: the spectrum's frequencies are missing or out of order")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise FiguresError("noise: the spectrum holds a value that is not a positive density")
+    if not (frequency[0] <= low < high <= frequency[-1]):
+        raise FiguresError(f"noise: the spectrum ({frequency[0]:g} to {frequency[-1]:g} Hz) does not "
+                           f"cover {low:g} to {high:g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate([[low], frequency[inside], [high]])
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        ratio = f2 / f1
+        slope = math.log(s2 / s1) / math.log(ratio)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * math.log(ratio)
+        else:
+            total += s1 * f1 / (slope + 1) * (ratio ** (slope + 1) - 1)
+    return total
+
+
+def density_at(frequency, density, at):
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise FiguresError(f"noise: the spectrum does not reach {at:g} Hz")
+    return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))
+
+
+def flicker_excess(frequency, density, white, mode):
+    """In-band noise power above the white density, from the record's lowest bin to the band edge."""
+    rate, osr = MODES[mode]["rate_hz"], MODES[mode]["osr"]
+    low, high = rate / RECORD_CYCLES, rate / (2 * osr)
+    excess = band_power(frequency, density, low, high) - white * (high - low)
+    if excess < -0.01 * white * (high - low):
+        raise FiguresError(f"noise: in-band power {excess:g} V^2 under the white density ({mode})")
+    return max(excess, 0.0)
+
+
+def check_resistor_noise(density, resistance, temp_c):
+    """The ladder tap's noise density against 4kT R of the resistance that it sees."""
+    ratio = density / (4 * BOLTZMANN * (temp_c + 273.15) * resistance)
+    low, high = LADDER_NOISE_SHARE
+    if not low <= ratio <= high:
+        raise FiguresError(f"ladder noise {density:g} V^2/Hz is {ratio:.2f} times 4kT R: the poly "
+                           "resistors' noise is not as modelled")
+    return ratio
+
+
 def ota_figures(folder, header, netlist):
-    phase2 = os.path.join(TEMPLATES, "phase2.inc")
-    ota = render("ota.sp", folder, "ota.sp", {"HEADER": header, "NETLIST": netlist,
-                                              "PHASE2": phase2})
+    ota = render("ota.sp", folder, "ota.sp", {
+        "HEADER": header, "NETLIST": netlist, "RANGECELLS": range_cells(folder),
+        "FROM": f"{RANGE_FROM_V:g}", "TOP": f"{RANGE_TOP_V:g}",
+        "STEPS": " ".join(str(step) for step in range(1, RANGE_STEPS + 1))})
     text, cpu_ota = run_deck(ota)
     values = printed(text)
+    ranges = range_points(text)
+    phase2 = os.path.join(TEMPLATES, "phase2.inc")
     slew = render("slew.sp", folder, "slew.sp", {"HEADER": header, "NETLIST": netlist,
                                                   "PHASE2": phase2})
     text_slew, cpu_slew = run_deck(slew)
     values.update(printed(text_slew))
-    span = render("range.sp", folder, "range.sp", {
-        "HEADER": header, "NETLIST": netlist, "RANGECELLS": range_cells(folder),
-        "FROM": f"{RANGE_FROM_V:g}", "TOP": f"{RANGE_TOP_V:g}"})
-    _, cpu_range = run_deck(span)
-    ranges = {}
-    for mode in ("fast", "lowpower"):
-        zero = load_wrdata(os.path.join(folder, f"zero_{mode}.txt"), least=2)
-        data = load_wrdata(os.path.join(folder, f"range_{mode}.txt"), least=3)
-        for ota_name, out, inp in (("ota1", "out1", "in1"), ("ota3", "out3", "in3")):
-            ranges[(ota_name, mode)] = (zero[out], zero[inp], data[out], data[inp])
     result = {}
     for label, ota_name in (("ota1", "ota1"), ("ota2", "ota3")):
         result[label] = {}
-        for mode in ("fast", "lowpower"):
+        for mode in MODES:
             prefix = f"{ota_name}_{mode}_"
-            rows = ranges[(ota_name, mode)]
-            density = need(values, prefix + "noise_v2_per_hz")
+            spectrum = load_wrdata(os.path.join(folder, f"noise{ota_name[-1]}_{mode}.txt"))
+            frequency = spectrum["frequency"]
+            density = spectrum["inoise_spectrum"] ** 2
+            white = density_at(frequency, density, WHITE_HZ)
+            gain = need(values, prefix + "dc_gain")
             ugb = need(values, prefix + "loop_ugb_hz")
+            drift = need(values, prefix + "drift_v")
+            if not drift <= SETTLED_SHARE * abs(need(values, prefix + "step_v")):
+                raise FiguresError(f"slew: {ota_name} {mode} still moves {drift * 1e3:.2f} mV in its "
+                                   "last 5 ns")
+            if len(ranges.get((ota_name, mode), [])) != RANGE_STEPS:
+                raise FiguresError(f"output range: {ota_name} {mode} has {len(ranges.get((ota_name, mode), []))} "
+                                   f"points, {RANGE_STEPS} expected")
             result[label][mode] = {
-                "dc_gain": need(values, prefix + "dc_gain"),
+                "dc_gain": gain,
                 "loop_ugb_hz": ugb,
                 "slew_v_per_s": need(values, prefix + "slew_v_per_s"),
-                "out_max_v": out_max(rows),
-                "noise_v2_per_hz": density,
+                "out_max_v": out_max(ranges[(ota_name, mode)], gain),
+                "noise_v2_per_hz": white,
                 # ngspice has no periodic noise analysis: white density over the loop's noise
                 # bandwidth (pi/2 times its crossover, one pole) is an estimate
-                "noise_rms_v": math.sqrt(density * math.pi / 2 * ugb),
+                "noise_rms_v": math.sqrt(white * math.pi / 2 * ugb),
+                "flicker_excess_v2": flicker_excess(frequency, density, white, mode),
             }
     ladder = need(values, "ladder_noise_v2_per_hz")
-    return result, ladder, cpu_ota + cpu_slew + cpu_range
+    check_resistor_noise(ladder, need(values, "ladder_thevenin_ohm"), float(os.environ["SIGNOFF_TEMP"]))
+    return result, ladder, cpu_ota + cpu_slew
 
 
 # CAPACITORS
@@ -514,6 +593,7 @@ def measure(folder, header, netlist):
 RANGES = {
     "dc_gain": (1, 1e7), "loop_ugb_hz": (1e3, 1e11), "slew_v_per_s": (1e3, 1e12),
     "out_max_v": (0.01, 3.6), "noise_v2_per_hz": (1e-21, 1e-11), "noise_rms_v": (1e-8, 1e-2),
+    "flicker_excess_v2": (0, 1e-6),
     "summer_gain": (0.001, 1), "dither_weight": (0.0001, 0.4),
     "comparator_offset_v": (-0.5, 0.5), "threshold_error_v": (-2, 2),
     "unit_cap_f": (1e-15, 1e-11), "c_int1_f": (1e-15, 1e-10), "c_s2_f": (1e-15, 1e-10),

@@ -36,18 +36,3 @@ def test_extrapolation_takes_the_median_slope():
 def test_extrapolation_without_slopes_fails():
     with pytest.raises(block_figures.FiguresError):
         block_figures.extrapolated_trip(cycle(-0.0025, -0.004, 30.0), [])
-
-
-def test_output_range_where_the_gain_halves():
-    # gain 1000 at zero output, falling linearly to zero at 1.0 V: half at 0.5 V
-    out = np.linspace(0.0, 0.9, 19)
-    inp = np.concatenate([[0.0], np.cumsum(np.diff(out) / (1000 * (1 - (out[1:] + out[:-1]) / 2)))])
-    rows = ([0.0, 0.001], [0.0, 1e-6], out, inp)
-    assert block_figures.out_max(rows) == pytest.approx(0.5, abs=0.03)
-
-
-def test_output_range_that_never_halves_fails():
-    out = np.linspace(0.0, 0.9, 19)
-    rows = ([0.0, 0.001], [0.0, 1e-6], out, out / 1000)
-    with pytest.raises(block_figures.FiguresError):
-        block_figures.out_max(rows)

@@ -1,6 +1,6 @@
 OTA figures for the model: gain, loop crossover, output range and noise, both modes; ladder noise
 * Template of analysis/block_figures.py, which puts the run's header and cells in place of the
-* two markers.
+* markers.
 .include @HEADER@
 .include @NETLIST@
 * KLU breaks .noise: this deck keeps the default solver
@@ -9,10 +9,11 @@ OTA figures for the model: gain, loop crossover, output range and noise, both mo
 
 * The phase-2 configurations are those of the loop bench (1: OTA1, 3: OTA2), opened at the
 * output by a series source for the loop gain; noise comes from the OTA operating-point bench's
-* open loop. Slew and output range have their own deck: the 1 F and 1 GH of the noise circuit
-* stop a transient at its first point.
+* open loop. Slew has its own deck: the 1 F and 1 GH of the noise circuit stop a transient at its
+* first point. The loop cells are the script's copies with a split source in each level shift,
+* which sets the differential output at DC for the output range.
 
-.include @PHASE2@
+.include @RANGECELLS@
 
 * SUPPLY AND MODE
 vdd vdd 0 {vdd}
@@ -29,12 +30,14 @@ cvcm vcm 0 1n
 
 * LOOP GAIN AND DC GAIN
 * series sources between each OTA (a) and its load (b)
-xloop1 a1p a1n b1p b1n vdd vss lowpower high low refn refn phase2_ota1
+vsplit1 split1 0 0
+vsplit3 split3 0 0
+xloop1 a1p a1n b1p b1n vdd vss lowpower high low refn refn split1 range_ota1
 vinj1p b1p a1p dc 0 ac 0
 vinj1n b1n a1n dc 0 ac 0
 iinj1p 0 b1p dc 0 ac 0
 iinj1n 0 b1n dc 0 ac 0
-xloop3 a3p a3n b3p b3n vdd vss lowpower high low vcm vcm phase2_ota2
+xloop3 a3p a3n b3p b3n vdd vss lowpower high low vcm vcm split3 range_ota2
 vinj3p b3p a3p dc 0 ac 0
 vinj3n b3n a3n dc 0 ac 0
 iinj3p 0 b3p dc 0 ac 0
@@ -84,6 +87,49 @@ xladder refpl refnl t0 t1 t2 t3 t4 t5 t6 t7 vss ladder
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* Every operating point of this deck needs gmin stepping: skip the plain Newton attempt before it.
+option noopiter
+
+* INPUT NOISE
+* From 10 Hz: the record is 2^18 cycles, so its lowest bin is fs / 2^18, 19 Hz in low power.
+foreach mode 0 1
+  if $mode eq 0
+    set name = fast
+    alter vlowpower dc=0
+  else
+    set name = lowpower
+    alter vlowpower dc=$&supply
+  end
+  noise v(o1p,o1n) vinputp dec 20 10 10meg
+  setplot previous
+  wrdata noise1_{$name}.txt inoise_spectrum
+  destroy all
+  noise v(o2p,o2n) vinputp dec 20 10 10meg
+  setplot previous
+  wrdata noise3_{$name}.txt inoise_spectrum
+  destroy all
+end
+
+* LADDER NOISE
+* output noise of tap t4 at 1 MHz, resistors alone (the reference sources are noiseless), and the
+* resistance that it comes from
+noise v(t4) vrefpl dec 10 100k 10meg
+setplot previous
+let density = onoise_spectrum[10]^2
+echo "ladder_noise_v2_per_hz = $&density"
+destroy all
+op
+let current = -i(vrefpl)
+let above = (v(refpl) - v(t4))/current
+let below = (v(t4) - v(refnl))/current
+let thevenin = above*below/(above + below)
+echo "ladder_thevenin_ohm = $&thevenin"
+destroy all
+
+* The small-signal analyses below keep their operating point as the plot before theirs.
+option keepopinfo
 foreach mode 0 1
   if $mode eq 0
     set name = fast
@@ -122,27 +168,57 @@ foreach mode 0 1
     let gain = pins[0]
     echo "ota{$k}_{$name}_dc_gain = $&gain"
     echo "ota{$k}_{$name}_loop_ugb_hz = $&crossing"
+    let half = gain/2
+    set half{$k} = "$&half"
   end
   destroy all
 
-  * INPUT NOISE AT 1 MHZ
-  noise v(o1p,o1n) vinputp dec 10 100k 10meg
-  setplot previous
-  let density = inoise_spectrum[10]^2
-  echo "ota1_{$name}_noise_v2_per_hz = $&density"
-  destroy all
-  noise v(o2p,o2n) vinputp dec 10 100k 10meg
-  setplot previous
-  let density = inoise_spectrum[10]^2
-  echo "ota3_{$name}_noise_v2_per_hz = $&density"
-  destroy all
+  * OUTPUT RANGE
+  * Bisection of each OTA's differential output for the pin gain of half that at zero output,
+  * both OTAs in the same runs. The gain is the small-signal one at 10 Hz, read at the pins as
+  * the DC gain is.
+  foreach k 1 3
+    alter @vinj{$k}p[acmag]=0.5
+    alter @vinj{$k}n[acmag]=-0.5
+  end
+  set low1 = @FROM@
+  set high1 = @TOP@
+  set low3 = @FROM@
+  set high3 = @TOP@
+  foreach step @STEPS@
+    let middle = ($low1 + $high1)/2
+    alter vsplit1 dc=$&middle
+    set middle1 = "$&middle"
+    let middle = ($low3 + $high3)/2
+    alter vsplit3 dc=$&middle
+    set middle3 = "$&middle"
+    ac lin 1 10 10
+    let pins = mag((v(a1p) - v(a1n))/(v(xloop1.inp) - v(xloop1.inn)))
+    set gain1 = "$&pins"
+    let pins = mag((v(a3p) - v(a3n))/(v(xloop3.inp) - v(xloop3.inn)))
+    set gain3 = "$&pins"
+    setplot previous
+    let out = v(a1p) - v(a1n)
+    echo "range ota1 {$name} $&out $gain1"
+    let out = v(a3p) - v(a3n)
+    echo "range ota3 {$name} $&out $gain3"
+    if $gain1 > $half1
+      set low1 = $middle1
+    else
+      set high1 = $middle1
+    end
+    if $gain3 > $half3
+      set low3 = $middle3
+    else
+      set high3 = $middle3
+    end
+    destroy all
+  end
+  foreach k 1 3
+    alter @vinj{$k}p[acmag]=0
+    alter @vinj{$k}n[acmag]=0
+    alter vsplit{$k} dc=0
+  end
 end
-
-* LADDER NOISE
-* output noise of tap t4 at 1 MHz, resistors alone (the reference sources are noiseless)
-noise v(t4) vrefpl dec 10 100k 10meg
-setplot previous
-let density = onoise_spectrum[10]^2
-echo "ladder_noise_v2_per_hz = $&density"
 .endc
 .end

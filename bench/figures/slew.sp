@@ -30,19 +30,26 @@ set wr_vecnames
 foreach mode 0 1
   if $mode eq 0
     set name = fast
+    set stop = 40
     alter vlowpower dc=0
   else
     set name = lowpower
+    set stop = 70
     alter vlowpower dc=$&supply
   end
   * SLEW
-  * 20% to 70% of the differential output's move, which the OTA covers slewing
-  tran 20p 100n 0 50p
+  * 20% to 70% of the differential output's move, which the OTA covers slewing. Each mode runs
+  * until its output is within 0.1 mV of its final value at tt (25 ns fast, 55 ns low power).
+  tran 100p {$stop}n 0 100p
   foreach k 1 3
     let moved = v(s{$k}p) - v(s{$k}n)
     meas tran start find moved at=4.9n
-    meas tran final find moved at=99.9n
+    let last = ($stop - 0.1)*1e-9
+    meas tran final find moved at=$&last
+    let earlier = ($stop - 5.1)*1e-9
+    meas tran before find moved at=$&earlier
     let span = final - start
+    let drift = abs(final - before)
     let at20 = start + 0.2*span
     let at70 = start + 0.7*span
     meas tran t20 when moved=$&at20 td=5n cross=1
@@ -50,9 +57,8 @@ foreach mode 0 1
     let slew = abs(0.5*span/(t70 - t20))
     echo "ota{$k}_{$name}_slew_v_per_s = $&slew"
     echo "ota{$k}_{$name}_step_v = $&span"
+    echo "ota{$k}_{$name}_drift_v = $&drift"
   end
-  destroy all
-
   destroy all
 end
 .endc
