@@ -8,6 +8,10 @@ import sys
 
 import numpy as np
 
+# loop_figures imports this module by name: one module, also when this runs as a script
+sys.modules.setdefault("block_figures", sys.modules[__name__])
+import loop_figures  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATES = os.path.join(ROOT, "bench", "figures")
 BOLTZMANN = 1.380649e-23
@@ -583,6 +587,7 @@ def measure(folder, header, netlist):
     }
     check(figures)
     figures["cpu_s"] = {"ota": cpu_ota, "capacitors": cpu_cap, "quantizer": cpu_quantizer}
+    loop_figures.add_integrator_gains(figures, folder, header, netlist)
     figures["offsets_bounded"] = bounded
     return figures
 

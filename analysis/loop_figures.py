@@ -1,0 +1,163 @@
+"""Integrator gains c1 and c2 from a short transient of both integrators with the DAC array."""
+import os
+
+import numpy as np
+
+import block_figures
+
+# STIMULUS
+# Transfer n: x held through phase 1 of cycle n, count units to refp in its phase 2. The drives
+# x - y are +0.3, -0.5 and +0.4 V, so v1 reads 0, 0.2, -0.13 and 0.13 V at the ends of phase 1 and
+# v2 stays within 0.3 V; x and y both change sign, so that a lost x or a turned DAC sign leaves a
+# residual instead of a different gain.
+TRANSFERS = [(-0.1, 2), (0.3, 8), (0.2, 3)]
+COMMON_MODE_V = 0.9
+UNIT_LEVEL_V = 0.2
+FIRST_PHASE1_NS = 50.0
+RELEASE_NS = 32.0
+CYCLE_NS = 50.0
+INPUT_MOVE_NS = -12.5
+SELECT_MOVE_NS = 15.0
+EDGE_NS = 0.2
+# v1 and v2 are read this long before phase 1 ends, after both settlings
+READ_BEFORE_NS = 0.5
+# a fitted line must hold every transfer within this share of the largest step
+RESIDUAL_SHARE = 0.01
+GAIN_RANGE = (0.1, 10.0)
+
+
+def level(count):
+    """Differential DAC level of count units at refp."""
+    return UNIT_LEVEL_V * (count - 4)
+
+
+def pwl(points):
+    return " ".join(f"{time:g}n {value:.6g}" for time, value in points)
+
+
+def moves(values, offset_ns, before):
+    """Points of a source that takes values[n] at cycle n's start plus offset_ns."""
+    points = [(0.0, before)]
+    current = before
+    for n, value in enumerate(values):
+        start = FIRST_PHASE1_NS + CYCLE_NS * n + offset_ns
+        points += [(start, current), (start + EDGE_NS, value)]
+        current = value
+    return points
+
+
+def selections():
+    """Unit selection of each transfer in the logic's rotating order; one list of 0/1 a unit."""
+    pointer = 0
+    chosen = []
+    for _, count in TRANSFERS:
+        units = {(pointer + i) % 8 for i in range(count)}
+        chosen.append([1 if unit in units else 0 for unit in range(8)])
+        pointer = (pointer + count) % 8
+    return chosen
+
+
+def stimuli(vdd):
+    xs = [x for x, _ in TRANSFERS]
+    replacements = {
+        "INPUTP": pwl(moves([COMMON_MODE_V + x / 2 for x in xs], INPUT_MOVE_NS, COMMON_MODE_V + xs[0] / 2)),
+        "INPUTN": pwl(moves([COMMON_MODE_V - x / 2 for x in xs], INPUT_MOVE_NS, COMMON_MODE_V - xs[0] / 2)),
+        "RESET": pwl([(0.0, 0.0), (RELEASE_NS, 0.0), (RELEASE_NS + EDGE_NS, vdd)]),
+        "STOP": f"{FIRST_PHASE1_NS + CYCLE_NS * len(TRANSFERS) + 27.0:g}n",
+    }
+    chosen = selections()
+    for unit in range(8):
+        replacements[f"SELECT{unit}"] = pwl(moves([vdd * row[unit] for row in chosen], SELECT_MOVE_NS, 0.0))
+    return replacements
+
+
+# READING
+
+def falling_edges(time_s, wave, threshold):
+    below = wave < threshold
+    crossings = np.where(~below[:-1] & below[1:])[0]
+    return np.array([np.interp(threshold, [wave[i + 1], wave[i]], [time_s[i + 1], time_s[i]])
+                     for i in crossings])
+
+
+def transfer_readings(data, vdd, transfers=len(TRANSFERS)):
+    """v1, v2 and x at the end of each phase 1, and the count of units at refp in the phase 2
+    that follows it."""
+    for name in ["time", "v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(inp)", "v(inn)", "v(p1)", "v(p2d)"] \
+            + [f"v(hin{unit})" for unit in range(8)]:
+        if name not in data:
+            raise block_figures.FiguresError(f"integrators: {name} missing from the record")
+    time_s = data["time"]
+    ends = falling_edges(time_s, data["v(p1)"], vdd / 2)
+    ends = ends[ends > FIRST_PHASE1_NS * 1e-9]
+    if len(ends) < transfers + 1:
+        raise block_figures.FiguresError(f"integrators: {len(ends)} ends of phase 1 after reset, "
+                           f"{transfers + 1} needed")
+    ends = ends[:transfers + 1]
+    drives = falling_edges(time_s, data["v(p2d)"], vdd / 2)
+    reads = ends - READ_BEFORE_NS * 1e-9
+    v1 = np.interp(reads, time_s, data["v(o1p)"] - data["v(o1n)"])
+    v2 = np.interp(reads, time_s, data["v(o2p)"] - data["v(o2n)"])
+    x = np.interp(reads, time_s, data["v(inp)"] - data["v(inn)"])
+    counts = []
+    for n in range(transfers):
+        inside = drives[(drives > ends[n]) & (drives < ends[n + 1])]
+        if len(inside) != 1:
+            raise block_figures.FiguresError(f"integrators: transfer {n} has {len(inside)} phase-2 drives")
+        at = inside[0] - 1e-9
+        counts.append(sum(np.interp(at, time_s, data[f"v(hin{unit})"]) < vdd / 2 for unit in range(8)))
+    return {"v1": v1, "v2": v2, "x": x, "count": np.array(counts)}
+
+
+def line_fit(drive, step, name):
+    """Gain and offset of step = gain drive + offset; fails on drives that cannot tell them
+    apart and on a transfer off the line."""
+    drive = np.asarray(drive, dtype=float)
+    step = np.asarray(step, dtype=float)
+    if len(drive) < 3 or len(drive) != len(step):
+        raise block_figures.FiguresError(f"{name}: {len(step)} transfers, three or more needed")
+    largest = np.max(np.abs(drive))
+    positive = drive[drive > 0.05 * largest]
+    negative = drive[drive < -0.05 * largest]
+    if not len(positive) or not len(negative) or \
+            np.max(np.abs(np.subtract.outer(positive, -negative))) < 0.1 * largest:
+        raise block_figures.FiguresError(f"{name}: no two transfers of different size and sign")
+    gain, offset = np.polyfit(drive, step, 1)
+    residual = step - (gain * drive + offset)
+    worst = float(np.max(np.abs(residual)))
+    if not worst <= RESIDUAL_SHARE * np.max(np.abs(step)):
+        raise block_figures.FiguresError(f"{name}: a transfer sits {worst * 1e3:.2f} mV off the fitted line "
+                           f"(gain {gain:.4f})")
+    low, high = GAIN_RANGE
+    if not low <= gain <= high:
+        raise block_figures.FiguresError(f"{name} = {gain:g} outside {low:g} to {high:g}")
+    return float(gain), float(offset), worst
+
+
+def integrator_gains(readings):
+    """c1: v1 change per volt of x - y; c2: v2 change per volt of v1 sampled in the same phase 1."""
+    v1, v2 = readings["v1"], readings["v2"]
+    drive1 = readings["x"][:-1] - level(readings["count"])
+    if len(drive1) != len(v1) - 1:
+        raise block_figures.FiguresError("integrators: counts and readings do not pair")
+    c1 = line_fit(drive1, np.diff(v1), "c1")
+    c2 = line_fit(v1[:-1], np.diff(v2), "c2")
+    return c1, c2
+
+
+def add_integrator_gains(figures, folder, header, netlist):
+    """Simulate the integrators and put c1 and c2 into figures, their CPU seconds into cpu_s."""
+    vdd = figures["vdd"]
+    replacements = {"HEADER": header, "NETLIST": netlist}
+    replacements.update(stimuli(vdd))
+    deck = block_figures.render("integrators.sp", folder, "integrators.sp", replacements)
+    _, cpu = block_figures.run_deck(deck)
+    readings = transfer_readings(block_figures.load_wrdata(os.path.join(folder, "integrators.txt")), vdd)
+    expected = [count for _, count in TRANSFERS]
+    if list(readings["count"]) != expected:
+        raise block_figures.FiguresError(f"integrators: the DAC drove {list(readings['count'])} units, "
+                           f"{expected} were selected")
+    (c1, _, _), (c2, _, _) = integrator_gains(readings)
+    figures["c1"] = c1
+    figures["c2"] = c2
+    figures["cpu_s"]["integrators"] = cpu
