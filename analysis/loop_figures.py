@@ -13,13 +13,13 @@ import block_figures
 TRANSFERS = [(-0.1, 2), (0.3, 8), (0.2, 3)]
 COMMON_MODE_V = 0.9
 UNIT_LEVEL_V = 0.2
-FIRST_PHASE1_NS = 50.0
-RELEASE_NS = 32.0
+FIRST_PHASE1_NS = 25.0
+RELEASE_NS = 7.0
 CYCLE_NS = 50.0
 INPUT_MOVE_NS = -12.5
 SELECT_MOVE_NS = 15.0
 EDGE_NS = 0.2
-# v1 and v2 are read this long before phase 1 ends, after both settlings
+# x and the sampled v1 are read this long before phase 1 ends, v1 and v2 before phase 2 ends
 READ_BEFORE_NS = 0.5
 # a fitted line must hold every transfer within this share of the largest step
 RESIDUAL_SHARE = 0.01
@@ -63,7 +63,7 @@ def stimuli(vdd):
         "INPUTP": pwl(moves([COMMON_MODE_V + x / 2 for x in xs], INPUT_MOVE_NS, COMMON_MODE_V + xs[0] / 2)),
         "INPUTN": pwl(moves([COMMON_MODE_V - x / 2 for x in xs], INPUT_MOVE_NS, COMMON_MODE_V - xs[0] / 2)),
         "RESET": pwl([(0.0, 0.0), (RELEASE_NS, 0.0), (RELEASE_NS + EDGE_NS, vdd)]),
-        "STOP": f"{FIRST_PHASE1_NS + CYCLE_NS * len(TRANSFERS) + 27.0:g}n",
+        "STOP": f"{FIRST_PHASE1_NS + CYCLE_NS * len(TRANSFERS) + 2.0:g}n",
     }
     chosen = selections()
     for unit in range(8):
@@ -80,33 +80,42 @@ def falling_edges(time_s, wave, threshold):
                      for i in crossings])
 
 
+def failure(message):
+    return block_figures.FiguresError("integrators: " + message)
+
+
 def transfer_readings(data, vdd, transfers=len(TRANSFERS)):
-    """v1, v2 and x at the end of each phase 1, and the count of units at refp in the phase 2
-    that follows it."""
-    for name in ["time", "v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(inp)", "v(inn)", "v(p1)", "v(p2d)"] \
+    """Per transfer n: x and v1 at the end of phase 1 of cycle n, the count of units at refp in
+    its phase 2, and v1 and v2 at the end of that phase 2 and of the phase 2 before it (reset's
+    for the first)."""
+    for name in ["time", "v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(inp)", "v(inn)", "v(p1)", "v(p2)"] \
             + [f"v(hin{unit})" for unit in range(8)]:
         if name not in data:
-            raise block_figures.FiguresError(f"integrators: {name} missing from the record")
+            raise failure(f"{name} missing from the record")
     time_s = data["time"]
-    ends = falling_edges(time_s, data["v(p1)"], vdd / 2)
-    ends = ends[ends > FIRST_PHASE1_NS * 1e-9]
-    if len(ends) < transfers + 1:
-        raise block_figures.FiguresError(f"integrators: {len(ends)} ends of phase 1 after reset, "
-                           f"{transfers + 1} needed")
-    ends = ends[:transfers + 1]
-    drives = falling_edges(time_s, data["v(p2d)"], vdd / 2)
-    reads = ends - READ_BEFORE_NS * 1e-9
-    v1 = np.interp(reads, time_s, data["v(o1p)"] - data["v(o1n)"])
-    v2 = np.interp(reads, time_s, data["v(o2p)"] - data["v(o2n)"])
-    x = np.interp(reads, time_s, data["v(inp)"] - data["v(inn)"])
-    counts = []
-    for n in range(transfers):
-        inside = drives[(drives > ends[n]) & (drives < ends[n + 1])]
+    ends1 = falling_edges(time_s, data["v(p1)"], vdd / 2)
+    ends2 = falling_edges(time_s, data["v(p2)"], vdd / 2)
+    if len(ends1) < transfers:
+        raise failure(f"{len(ends1)} ends of phase 1, {transfers} needed")
+    bounds = np.concatenate([[-np.inf], ends1[:transfers], ends1[transfers:transfers + 1], [np.inf]])
+    phase2 = []
+    for n in range(transfers + 1):
+        inside = ends2[(ends2 > bounds[n]) & (ends2 < bounds[n + 1])]
         if len(inside) != 1:
-            raise block_figures.FiguresError(f"integrators: transfer {n} has {len(inside)} phase-2 drives")
-        at = inside[0] - 1e-9
-        counts.append(sum(np.interp(at, time_s, data[f"v(hin{unit})"]) < vdd / 2 for unit in range(8)))
-    return {"v1": v1, "v2": v2, "x": x, "count": np.array(counts)}
+            label = "reset's phase 2" if n == 0 else f"the phase 2 of transfer {n - 1}"
+            raise failure(f"{len(inside)} falling edges of p2 where {label} should end")
+        phase2.append(inside[0])
+    reads1 = ends1[:transfers] - READ_BEFORE_NS * 1e-9
+    reads2 = np.array(phase2) - READ_BEFORE_NS * 1e-9
+    v1 = data["v(o1p)"] - data["v(o1n)"]
+    v2 = data["v(o2p)"] - data["v(o2n)"]
+    counts = [sum(np.interp(at, time_s, data[f"v(hin{unit})"]) < vdd / 2 for unit in range(8))
+              for at in reads2[1:]]
+    return {"x": np.interp(reads1, time_s, data["v(inp)"] - data["v(inn)"]),
+            "sampled": np.interp(reads1, time_s, v1),
+            "count": np.array(counts),
+            "v1": np.interp(reads2, time_s, v1),
+            "v2": np.interp(reads2, time_s, v2)}
 
 
 def line_fit(drive, step, name):
@@ -126,8 +135,8 @@ def line_fit(drive, step, name):
     residual = step - (gain * drive + offset)
     worst = float(np.max(np.abs(residual)))
     if not worst <= RESIDUAL_SHARE * np.max(np.abs(step)):
-        raise block_figures.FiguresError(f"{name}: a transfer sits {worst * 1e3:.2f} mV off the fitted line "
-                           f"(gain {gain:.4f})")
+        raise block_figures.FiguresError(f"{name}: a transfer sits {worst * 1e3:.2f} mV off the fitted "
+                                         f"line (gain {gain:.4f})")
     low, high = GAIN_RANGE
     if not low <= gain <= high:
         raise block_figures.FiguresError(f"{name} = {gain:g} outside {low:g} to {high:g}")
@@ -137,11 +146,10 @@ def line_fit(drive, step, name):
 def integrator_gains(readings):
     """c1: v1 change per volt of x - y; c2: v2 change per volt of v1 sampled in the same phase 1."""
     v1, v2 = readings["v1"], readings["v2"]
-    drive1 = readings["x"][:-1] - level(readings["count"])
-    if len(drive1) != len(v1) - 1:
-        raise block_figures.FiguresError("integrators: counts and readings do not pair")
-    c1 = line_fit(drive1, np.diff(v1), "c1")
-    c2 = line_fit(v1[:-1], np.diff(v2), "c2")
+    if not len(readings["x"]) == len(readings["count"]) == len(readings["sampled"]) == len(v1) - 1 == len(v2) - 1:
+        raise failure("readings do not pair")
+    c1 = line_fit(readings["x"] - level(readings["count"]), np.diff(v1), "c1")
+    c2 = line_fit(readings["sampled"], np.diff(v2), "c2")
     return c1, c2
 
 
@@ -155,8 +163,8 @@ def add_integrator_gains(figures, folder, header, netlist):
     readings = transfer_readings(block_figures.load_wrdata(os.path.join(folder, "integrators.txt")), vdd)
     expected = [count for _, count in TRANSFERS]
     if list(readings["count"]) != expected:
-        raise block_figures.FiguresError(f"integrators: the DAC drove {list(readings['count'])} units, "
-                           f"{expected} were selected")
+        raise failure(f"the DAC drove {list(readings['count'])} units, "
+                      f"{expected} were selected")
     (c1, _, _), (c2, _, _) = integrator_gains(readings)
     figures["c1"] = c1
     figures["c2"] = c2

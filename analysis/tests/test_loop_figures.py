@@ -13,16 +13,17 @@ FiguresError = block_figures.FiguresError
 
 
 # INTEGRATOR RECORD
-# Phase 1 of cycle n from 50n + 0.5 to 50n + 24.5 ns after the first, phase 2 (p2d) from 50n + 26 to
-# 50n + 49 ns; v1 and v2 move in phase 2 only.
+# Phase 2 held through reset until the first phase 1; then phase 1 of cycle n from 50n + 0.5 to
+# 50n + 24.5 ns after the first, phase 2 from 50n + 25.5 to 50n + 49.5 ns; v1 and v2 move in
+# phase 2 only.
 
 def record(c1=0.68, c2=1.5, offset1=0.002, offset2=-0.001, dac_sign=1.0, skip=None, cycles=None):
     transfers = loop_figures.TRANSFERS
-    cycles = len(transfers) + 1 if cycles is None else cycles
+    cycles = len(transfers) if cycles is None else cycles
     start = loop_figures.FIRST_PHASE1_NS
     time_ns = np.arange(0.0, start + 50.0 * cycles + 2.0, 0.05)
     p1 = np.zeros_like(time_ns)
-    p2d = np.zeros_like(time_ns)
+    p2 = np.where(time_ns < start - 0.5, VDD, 0.0)
     v1 = np.zeros_like(time_ns)
     v2 = np.zeros_like(time_ns)
     x = np.full_like(time_ns, transfers[0][0])
@@ -38,8 +39,8 @@ def record(c1=0.68, c2=1.5, offset1=0.002, offset2=-0.001, dac_sign=1.0, skip=No
         x[time_ns > begin - 12.5] = value
         if n == skip:
             continue
-        phase2 = (time_ns > begin + 26.0) & (time_ns < begin + 49.0)
-        p2d[phase2] = VDD
+        phase2 = (time_ns > begin + 25.5) & (time_ns < begin + 49.5)
+        p2[phase2] = VDD
         for unit in range(8):
             if chosen[n][unit]:
                 hin[unit, phase2] = 0.0
@@ -53,7 +54,7 @@ def record(c1=0.68, c2=1.5, offset1=0.002, offset2=-0.001, dac_sign=1.0, skip=No
         v2[after] = level2
     data = {"time": time_ns * 1e-9, "v(o1p)": 0.9 + v1 / 2, "v(o1n)": 0.9 - v1 / 2,
             "v(o2p)": 0.9 + v2 / 2, "v(o2n)": 0.9 - v2 / 2, "v(inp)": 0.9 + x / 2,
-            "v(inn)": 0.9 - x / 2, "v(p1)": p1, "v(p2d)": p2d}
+            "v(inn)": 0.9 - x / 2, "v(p1)": p1, "v(p2)": p2}
     for unit in range(8):
         data[f"v(hin{unit})"] = hin[unit]
     return data
@@ -95,14 +96,14 @@ def test_missing_transfer_fails():
 
 def test_transfer_without_its_step_fails():
     readings = loop_figures.transfer_readings(record(), VDD)
-    readings["v1"][2:] = readings["v1"][2:] - (readings["v1"][2] - readings["v1"][1])
+    readings["v1"][2:] -= readings["v1"][2] - readings["v1"][1]
     with pytest.raises(FiguresError):
         loop_figures.integrator_gains(readings)
 
 
 def test_short_record_fails():
     with pytest.raises(FiguresError):
-        loop_figures.transfer_readings(record(cycles=len(loop_figures.TRANSFERS)), VDD)
+        loop_figures.transfer_readings(record(cycles=len(loop_figures.TRANSFERS) - 1), VDD)
 
 
 def test_missing_waveform_fails():

@@ -28,7 +28,7 @@ rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
 * CLOCK
-* reset released in the second clock, so that the first phase 1 starts with the third
+* reset released in the first clock, so that the first phase 1 starts with the second
 vclock clock 0 pulse(0 {vdd} 0 0.2n 0.2n 12.3n 25n)
 rclock clock clk 50
 vreset reset 0 pwl(@RESET@)
@@ -108,8 +108,8 @@ cwire_driven7 lo7 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(o1p) v(o1n) v(o2p) v(o2n) v(inp) v(inn) v(p1) v(p2d) v(hin0) v(hin1) v(hin2) v(hin3) v(hin4) v(hin5) v(hin6) v(hin7)
+save v(o1p) v(o1n) v(o2p) v(o2n) v(inp) v(inn) v(p1) v(p2) v(hin0) v(hin1) v(hin2) v(hin3) v(hin4) v(hin5) v(hin6) v(hin7)
 tran 2n @STOP@
-wrdata integrators.txt v(o1p) v(o1n) v(o2p) v(o2n) v(inp) v(inn) v(p1) v(p2d) v(hin0) v(hin1) v(hin2) v(hin3) v(hin4) v(hin5) v(hin6) v(hin7)
+wrdata integrators.txt v(o1p) v(o1n) v(o2p) v(o2n) v(inp) v(inn) v(p1) v(p2) v(hin0) v(hin1) v(hin2) v(hin3) v(hin4) v(hin5) v(hin6) v(hin7)
 .endc
 .end
