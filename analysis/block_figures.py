@@ -458,14 +458,15 @@ def ota_figures(folder, header, netlist):
             if not drift <= SETTLED_SHARE * abs(need(values, prefix + "step_v")):
                 raise FiguresError(f"slew: {ota_name} {mode} still moves {drift * 1e3:.2f} mV in its "
                                    "last 5 ns")
-            if len(ranges.get((ota_name, mode), [])) != RANGE_STEPS:
-                raise FiguresError(f"output range: {ota_name} {mode} has {len(ranges.get((ota_name, mode), []))} "
-                                   f"points, {RANGE_STEPS} expected")
+            points = ranges.get((ota_name, mode), [])
+            if len(points) != RANGE_STEPS:
+                raise FiguresError(f"output range: {ota_name} {mode} has {len(points)} points, "
+                                   f"{RANGE_STEPS} expected")
             result[label][mode] = {
                 "dc_gain": gain,
                 "loop_ugb_hz": ugb,
                 "slew_v_per_s": need(values, prefix + "slew_v_per_s"),
-                "out_max_v": out_max(ranges[(ota_name, mode)], gain),
+                "out_max_v": out_max(points, gain),
                 "noise_v2_per_hz": white,
                 # ngspice has no periodic noise analysis: white density over the loop's noise
                 # bandwidth (pi/2 times its crossover, one pole) is an estimate

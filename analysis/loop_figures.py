@@ -1,4 +1,3 @@
-"""Integrator gains c1 and c2 from a short transient of both integrators with the DAC array."""
 import os
 
 import numpy as np
@@ -7,9 +6,9 @@ import block_figures
 
 # STIMULUS
 # Transfer n: x held through phase 1 of cycle n, count units to refp in its phase 2. The drives
-# x - y are +0.3, -0.5 and +0.4 V, so v1 reads 0, 0.2, -0.13 and 0.13 V at the ends of phase 1 and
-# v2 stays within 0.3 V; x and y both change sign, so that a lost x or a turned DAC sign leaves a
-# residual instead of a different gain.
+# x - y are +0.3, -0.5 and +0.4 V, so v1 steps to 0.2, -0.13 and 0.13 V and v2 stays within 0.3 V;
+# x and y both change sign, so that a lost x or a turned DAC sign leaves a residual instead of a
+# different gain.
 TRANSFERS = [(-0.1, 2), (0.3, 8), (0.2, 3)]
 COMMON_MODE_V = 0.9
 UNIT_LEVEL_V = 0.2
@@ -19,6 +18,8 @@ CYCLE_NS = 50.0
 INPUT_MOVE_NS = -12.5
 SELECT_MOVE_NS = 15.0
 EDGE_NS = 0.2
+# the last phase 2 ends about 0.7 ns after its cycle
+STOP_AFTER_NS = 2.0
 # x and the sampled v1 are read this long before phase 1 ends, v1 and v2 before phase 2 ends
 READ_BEFORE_NS = 0.5
 # a fitted line must hold every transfer within this share of the largest step
@@ -63,7 +64,7 @@ def stimuli(vdd):
         "INPUTP": pwl(moves([COMMON_MODE_V + x / 2 for x in xs], INPUT_MOVE_NS, COMMON_MODE_V + xs[0] / 2)),
         "INPUTN": pwl(moves([COMMON_MODE_V - x / 2 for x in xs], INPUT_MOVE_NS, COMMON_MODE_V - xs[0] / 2)),
         "RESET": pwl([(0.0, 0.0), (RELEASE_NS, 0.0), (RELEASE_NS + EDGE_NS, vdd)]),
-        "STOP": f"{FIRST_PHASE1_NS + CYCLE_NS * len(TRANSFERS) + 2.0:g}n",
+        "STOP": f"{FIRST_PHASE1_NS + CYCLE_NS * len(TRANSFERS) + STOP_AFTER_NS:g}n",
     }
     chosen = selections()
     for unit in range(8):
@@ -146,7 +147,8 @@ def line_fit(drive, step, name):
 def integrator_gains(readings):
     """c1: v1 change per volt of x - y; c2: v2 change per volt of v1 sampled in the same phase 1."""
     v1, v2 = readings["v1"], readings["v2"]
-    if not len(readings["x"]) == len(readings["count"]) == len(readings["sampled"]) == len(v1) - 1 == len(v2) - 1:
+    lengths = {len(readings["x"]), len(readings["count"]), len(readings["sampled"]), len(v1) - 1, len(v2) - 1}
+    if len(lengths) != 1:
         raise failure("readings do not pair")
     c1 = line_fit(readings["x"] - level(readings["count"]), np.diff(v1), "c1")
     c2 = line_fit(readings["sampled"], np.diff(v2), "c2")
@@ -163,8 +165,7 @@ def add_integrator_gains(figures, folder, header, netlist):
     readings = transfer_readings(block_figures.load_wrdata(os.path.join(folder, "integrators.txt")), vdd)
     expected = [count for _, count in TRANSFERS]
     if list(readings["count"]) != expected:
-        raise failure(f"the DAC drove {list(readings['count'])} units, "
-                      f"{expected} were selected")
+        raise failure(f"the DAC drove {list(readings['count'])} units, {expected} were selected")
     (c1, _, _), (c2, _, _) = integrator_gains(readings)
     figures["c1"] = c1
     figures["c2"] = c2
