@@ -12,8 +12,8 @@ import block_figures
 TRANSFERS = [(-0.1, 2), (0.3, 8), (0.2, 3)]
 COMMON_MODE_V = 0.9
 UNIT_LEVEL_V = 0.2
-FIRST_PHASE1_NS = 25.0
-RELEASE_NS = 7.0
+FIRST_PHASE1_NS = 12.5
+RELEASE_NS = 5.0
 CYCLE_NS = 50.0
 INPUT_MOVE_NS = -12.5
 SELECT_MOVE_NS = 15.0
@@ -42,7 +42,10 @@ def moves(values, offset_ns, before):
     current = before
     for n, value in enumerate(values):
         start = FIRST_PHASE1_NS + CYCLE_NS * n + offset_ns
-        points += [(start, current), (start + EDGE_NS, value)]
+        if start <= 0:
+            points = [(0.0, value)]
+        else:
+            points += [(start, current), (start + EDGE_NS, value)]
         current = value
     return points
 

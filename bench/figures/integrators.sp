@@ -28,8 +28,8 @@ rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
 * CLOCK
-* reset released in the first clock, so that the first phase 1 starts with the second
-vclock clock 0 pulse(0 {vdd} 0 0.2n 0.2n 12.3n 25n)
+* reset released before the first rising edge, which starts the first phase 1 at 12.5 ns
+vclock clock 0 pulse(0 {vdd} 12.5n 0.2n 0.2n 12.3n 25n)
 rclock clock clk 50
 vreset reset 0 pwl(@RESET@)
 rreset reset rst_n 1k
