@@ -22,6 +22,9 @@ EDGE_NS = 0.2
 STOP_AFTER_NS = 2.0
 # x and the sampled v1 are read this long before phase 1 ends, v1 and v2 before phase 2 ends
 READ_BEFORE_NS = 0.5
+# x must hold within HELD_V over the last HELD_NS of each phase 1
+HELD_NS = 10.0
+HELD_V = 1e-3
 # a fitted line must hold every transfer within this share of the largest step
 RESIDUAL_SHARE = 0.01
 GAIN_RANGE = (0.1, 10.0)
@@ -84,6 +87,15 @@ def falling_edges(time_s, wave, threshold):
                      for i in crossings])
 
 
+def rising_edges(time_s, wave, threshold):
+    return falling_edges(time_s, -wave, -threshold)
+
+
+def driven(data, at, vdd):
+    """Units whose refp gate is low at a time."""
+    return int(sum(np.interp(at, data["time"], data[f"v(hin{unit})"]) < vdd / 2 for unit in range(8)))
+
+
 def failure(message):
     return block_figures.FiguresError("integrators: " + message)
 
@@ -91,9 +103,9 @@ def failure(message):
 def transfer_readings(data, vdd, transfers=len(TRANSFERS)):
     """Per transfer n: x and v1 at the end of phase 1 of cycle n, the count of units at refp in
     its phase 2, and v1 and v2 at the end of that phase 2 and of the phase 2 before it (reset's
-    for the first)."""
+    for the first). Fails where x moves late in a phase 1 or the selection inside a phase 2."""
     for name in ["time", "v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(inp)", "v(inn)", "v(p1)", "v(p2)"] \
-            + [f"v(hin{unit})" for unit in range(8)]:
+            + [f"v(hin{unit})" for unit in range(8)] + [f"v(select{unit})" for unit in range(8)]:
         if name not in data:
             raise failure(f"{name} missing from the record")
     time_s = data["time"]
@@ -113,9 +125,21 @@ def transfer_readings(data, vdd, transfers=len(TRANSFERS)):
     reads2 = np.array(phase2) - READ_BEFORE_NS * 1e-9
     v1 = data["v(o1p)"] - data["v(o1n)"]
     v2 = data["v(o2p)"] - data["v(o2n)"]
-    counts = [sum(np.interp(at, time_s, data[f"v(hin{unit})"]) < vdd / 2 for unit in range(8))
-              for at in reads2[1:]]
-    return {"x": np.interp(reads1, time_s, data["v(inp)"] - data["v(inn)"]),
+    x = data["v(inp)"] - data["v(inn)"]
+    starts2 = rising_edges(time_s, data["v(p2)"], vdd / 2)
+    counts = []
+    for n, end in enumerate(phase2[1:]):
+        held = (time_s > ends1[n] - HELD_NS * 1e-9) & (time_s < ends1[n])
+        if not held.any() or np.ptp(x[held]) > HELD_V:
+            raise failure(f"x moves late in the phase 1 of transfer {n}")
+        before = starts2[starts2 < end]
+        if not len(before):
+            raise failure(f"the phase 2 of transfer {n} has no start")
+        inside = (time_s > before[-1] - 1e-9) & (time_s < end)
+        if any(np.ptp(data[f"v(select{unit})"][inside]) > vdd / 2 for unit in range(8)):
+            raise failure(f"the selection of transfer {n} moves in its phase 2")
+        counts.append(driven(data, end - READ_BEFORE_NS * 1e-9, vdd))
+    return {"x": np.interp(reads1, time_s, x),
             "sampled": np.interp(reads1, time_s, v1),
             "count": np.array(counts),
             "v1": np.interp(reads2, time_s, v1),

@@ -17,7 +17,8 @@ FiguresError = block_figures.FiguresError
 # 50n + 24.5 ns after the first, phase 2 from 50n + 25.5 to 50n + 49.5 ns; v1 and v2 move in
 # phase 2 only.
 
-def record(c1=0.68, c2=1.5, offset1=0.002, offset2=-0.001, dac_sign=1.0, skip=None, cycles=None):
+def record(c1=0.68, c2=1.5, offset1=0.002, offset2=-0.001, dac_sign=1.0, skip=None, cycles=None,
+           select_move=15.0, input_move=-12.5):
     transfers = loop_figures.TRANSFERS
     cycles = len(transfers) if cycles is None else cycles
     start = loop_figures.FIRST_PHASE1_NS
@@ -28,6 +29,7 @@ def record(c1=0.68, c2=1.5, offset1=0.002, offset2=-0.001, dac_sign=1.0, skip=No
     v2 = np.zeros_like(time_ns)
     x = np.full_like(time_ns, transfers[0][0])
     hin = np.full((8, len(time_ns)), VDD)
+    select = np.zeros((8, len(time_ns)))
     level1 = level2 = 0.0
     chosen = loop_figures.selections()
     for n in range(cycles):
@@ -36,7 +38,9 @@ def record(c1=0.68, c2=1.5, offset1=0.002, offset2=-0.001, dac_sign=1.0, skip=No
         if n >= len(transfers):
             continue
         value, count = transfers[n]
-        x[time_ns > begin - 12.5] = value
+        x[time_ns > begin + input_move] = value
+        for unit in range(8):
+            select[unit, time_ns > begin + select_move] = VDD * chosen[n][unit]
         if n == skip:
             continue
         phase2 = (time_ns > begin + 25.5) & (time_ns < begin + 49.5)
@@ -57,6 +61,7 @@ def record(c1=0.68, c2=1.5, offset1=0.002, offset2=-0.001, dac_sign=1.0, skip=No
             "v(inn)": 0.9 - x / 2, "v(p1)": p1, "v(p2)": p2}
     for unit in range(8):
         data[f"v(hin{unit})"] = hin[unit]
+        data[f"v(select{unit})"] = select[unit]
     return data
 
 
@@ -99,6 +104,16 @@ def test_transfer_without_its_step_fails():
     readings["v1"][2:] -= readings["v1"][2] - readings["v1"][1]
     with pytest.raises(FiguresError):
         loop_figures.integrator_gains(readings)
+
+
+def test_selection_that_moves_inside_phase_2_fails():
+    with pytest.raises(FiguresError):
+        loop_figures.transfer_readings(record(select_move=27.5), VDD)
+
+
+def test_input_that_moves_late_in_phase_1_fails():
+    with pytest.raises(FiguresError):
+        loop_figures.transfer_readings(record(input_move=20.0), VDD)
 
 
 def test_short_record_fails():

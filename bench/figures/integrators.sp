@@ -108,8 +108,8 @@ cwire_driven7 lo7 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(o1p) v(o1n) v(o2p) v(o2n) v(inp) v(inn) v(p1) v(p2) v(hin0) v(hin1) v(hin2) v(hin3) v(hin4) v(hin5) v(hin6) v(hin7)
+save v(o1p) v(o1n) v(o2p) v(o2n) v(inp) v(inn) v(p1) v(p2) v(hin0) v(hin1) v(hin2) v(hin3) v(hin4) v(hin5) v(hin6) v(hin7) v(select0) v(select1) v(select2) v(select3) v(select4) v(select5) v(select6) v(select7)
 tran 2n @STOP@
-wrdata integrators.txt v(o1p) v(o1n) v(o2p) v(o2n) v(inp) v(inn) v(p1) v(p2) v(hin0) v(hin1) v(hin2) v(hin3) v(hin4) v(hin5) v(hin6) v(hin7)
+wrdata integrators.txt v(o1p) v(o1n) v(o2p) v(o2n) v(inp) v(inn) v(p1) v(p2) v(hin0) v(hin1) v(hin2) v(hin3) v(hin4) v(hin5) v(hin6) v(hin7) v(select0) v(select1) v(select2) v(select3) v(select4) v(select5) v(select6) v(select7)
 .endc
 .end
