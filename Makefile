@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all deps tables cosim logic model layout modulator plot records reset-study results settle-plot crossed test pytest clean
+.PHONY: all deps tables cosim logic model layout modulator plot replay-record records reset-study results settle-plot crossed test pytest clean
 
 all: deps tables cosim logic model layout modulator
 
@@ -66,6 +66,12 @@ SETTLE_WAVEFORM := $(BUILD)/signoff/shimra.sim.settle/spec/settle/tt/settle.txt
 settle-plot: deps layout
 	$(SIGNOFF) sim signoff/shimra.toml settle --corner tt -j 1
 	$(PYTHON) analysis/plot_settle.py $(SETTLE_WAVEFORM) doc/settle_tt.png "settle, tt, extracted DAC array"
+
+# REPLAY RECORD
+# tests/cases/replay_tt.txt and .json, the states and block figures that the replay tests read, from
+# the record that `make modulator` leaves
+replay-record:
+	$(PYTHON) analysis/replay.py $(RECORD) $(dir $(RECORD))figures.json tests/cases/replay_tt
 
 # LONG MODEL RECORDS
 # Outside CI: the model bench at tt with nominal devices, then spectra, SNDR against level, DWA

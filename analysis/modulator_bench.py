@@ -7,7 +7,8 @@ Runs DECK (bench/modulator.sp) in ngspice with the corner's header and cells, pr
 of analysis/modulator_post.py and idd_ma, then simulates the block figures at the same corner and
 sample, runs the model on the input as sampled at the recorded clk_out edges and prints agree_pct:
 the worst difference of the sinc-squared, decimate-by-16 outputs, in % of full scale, over the
-measured cycles.
+measured cycles. Last, the model replays the circuit's own states one cycle at a time
+(analysis/replay.py): v1_residual_mv, v2_residual_mv and outside_pct.
 """
 import json
 import os
@@ -21,6 +22,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import block_figures  # noqa: E402
 import model_run  # noqa: E402
+import replay  # noqa: E402
 from decimation import RecordError, sinc2, STEP, FULL_SCALE  # noqa: E402
 from modulator_post import LEAD_IN, MEASURED, figures, read_record, falling_edges, read_codes  # noqa: E402
 
@@ -108,6 +110,9 @@ def main():
         (folder / "figures.json").write_text(json.dumps(blocks, indent=1))
         model = model_run.run(blocks, samples["inputs"], folder, mode="fast", seed=seed)
         result["agree_pct"] = agreement(samples, vdd, model["codes"])
+        states = replay.states(record, vdd)
+        replay.write(states, folder / "replay.txt", "this run")
+        result.update(replay.figures(blocks, states, folder))
     except KeyError as error:
         print(f"modulator_bench: {error} is not set", file=sys.stderr)
         return 1
