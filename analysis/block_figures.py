@@ -14,15 +14,24 @@ BOLTZMANN = 1.380649e-23
 
 # QUANTIZER PLAN
 # The latch difference of a comparator a few hundred ps after the strobe is proportional to its
-# overdrive, so two cycles on each side of a threshold replace a bisection of many.
-# Pass 1: cycle 0 puts comparator 0 CALIBRATION_V (at the latch) below its tap, cycles 1 to 8
-# put comparator k on its tap; the control section places pass 2 from these, through the slope of
-# comparator 0 and the summer's gain. Pass 2: comparator k at its estimated trip point, with v1,
-# v2 and the dither moved and x taking back their nominal share, so that one fit over both passes
-# gives the summer's gain and weights. The script then takes each comparator's trip point from
-# its two cycles. The first cut interpolated pairs 8.6 mV either side of each tap: the latch's
-# response bends enough over that span to leave 0.5 mV of error, against 0.05 mV from a point
-# within 2 mV of the trip.
+# overdrive, so two cycles on either side of a trip replace a bisection of many. One transient
+# from reset, stopped after each pass so that the control section can place the next.
+# Lead-in: six cycles after reset, read by no comparator, since the ladder taps recover from
+# reset with a time constant of about 45 ns. They move v1, v2 and the dither for the summer's fit
+# and put comparator 0 twice near its tap for the placement slope.
+# Rotation state 0: pass 1 puts comparator k on its gate difference, pass 2 at the trip estimated
+# from pass 1, pushed across it. State 1 (the move is the largest, t7 to t0 for comparator 7):
+# pass A at the trip of state 0, pass B at the trip estimated from pass A through the comparator's
+# own slope, pushed across it.
+# Reading cycles keep v1, v2 and the dither at zero: with v1 moved 0.1 V and x taking back its
+# share, a comparator decided as if 4.5 mV (at the latch) away from its trip, since the summing
+# node still follows its sources when the strobe's kickback arrives. The summer's fit reads the
+# latch input before the strobe.
+# A comparator whose cycles decide alike in a state gets further cycles at the end, at most two
+# rounds. The script then takes each trip only from two cycles that decide apart.
+# The first cut interpolated pairs 8.6 mV either side of each tap: the latch's response bends
+# enough over that span to leave 0.5 mV of error, against 0.05 mV from a point within 2 mV of
+# the trip.
 # SIMULATOR SETTINGS
 # The lines that signoff writes into the .spiceinit of its own deck runs, then the [spice] init
 # lines of the configuration, so that these decks run as the deck benches do.
@@ -37,22 +46,28 @@ def spice_init():
 
 SPICEINIT = spice_init()
 
-CALIBRATION_V = 0.006
 CLAMP_V = 0.025
-V1_PASS2 = [0.0] * 8
-V2_PASS2 = [0.0] * 8
-DITHER_PASS2 = [0] * 8
 NOMINAL_GAIN = 0.127
-NOMINAL_WEIGHTS = (3.0, 1.0, 0.025)
-# Placement reads each latch at the time comparator 0's larger response reaches PLACE_V; the
-# final fit takes the latest read time at which both of a comparator's responses are within
+LEAD_IN = 6
+STATES = (0, 1)
+# lead-in cycles: x, v1, v2, dither. The first four move v1, v2 and the dither for the summer's
+# fit, the last two put comparator 0 about 5 mV below and 2 mV above its tap, x alone, for the
+# placement's gain and slope.
+LEAD_IN_CYCLES = [(-0.7, 0.0, 0.0, 0), (0.4, 0.1, 0.0, 1), (0.1, -0.1, 0.2, 0), (0.2, 0.0, -0.2, 1),
+                  (-0.7 - 0.005 / NOMINAL_GAIN, 0.0, 0.0, 0), (-0.7 + 0.002 / NOMINAL_GAIN, 0.0, 0.0, 0)]
+PUSH_V = 0.3e-3
+PUSH_FRACTION = 0.3
+EXTRA_ROUNDS = 2
+STATIC_CYCLES = LEAD_IN + 4 * 8
+MAX_CYCLES = STATIC_CYCLES + EXTRA_ROUNDS * 17
+# Placement reads each latch at the time comparator 0's larger lead-in response reaches PLACE_V;
+# the final fit takes the latest read time at which both of a comparator's responses are within
 # LINEAR_V, from READ_NS.
 PLACE_V = 0.1
 LINEAR_V = 0.1
-DECISION_SLACK_V = 1e-3
 READ_NS = np.arange(0.2, 4.0, 0.01)
 CYCLE_NS = 50.0
-
+DECISION_NS = 3.0
 
 class FiguresError(Exception):
     pass
@@ -124,19 +139,9 @@ def need(values, name):
 
 # QUANTIZER
 
-def pwl(values, hold_ns=CYCLE_NS):
-    """Each value holds for cycle m from 50m + 1 to 50(m + 1) ns, 1 ns edges."""
-    points = [f"0 {values[0]:.6g}"]
-    for m in range(len(values) - 1):
-        end = hold_ns * (m + 1)
-        points.append(f"{end:g}n {values[m]:.6g}")
-        points.append(f"{end + 1:g}n {values[m + 1]:.6g}")
-    return " ".join(points)
-
-
 def quantizer_saves():
     names = ["v(sump)", "v(sumn)", "v(strobe)", "v(x)", "v(v1)", "v(v2)", "v(ditherhi0)",
-             "v(ditherlo0)"]
+             "v(ditherlo0)"] + [f"v(rotation{r})" for r in STATES]
     for k in range(8):
         names += [f"v(xcomparator{k}.latcha)", f"v(xcomparator{k}.latchb)",
                   f"v(xcomparator{k}.refgatep)", f"v(xcomparator{k}.refgaten)", f"v(out{k})"]
@@ -152,164 +157,507 @@ def load_wrdata(path, least=10):
     return {name: table[:, i] for i, name in enumerate(header)}
 
 
-def ideal_threshold(k):
-    return (2 * k - 7) * 0.1
+def ideal_threshold(j):
+    return (2 * j - 7) * 0.1
 
 
-def pass2_inputs():
-    """v1, v2 and dither of pass 2, each comparator's cycle; v1 and v2 toward zero x."""
-    rows = []
+def static_schedule():
+    """Comparator, state, x, v1, v2 and dither of the cycles placed before the run.
+
+    x of the reading cycles is a placeholder that the control section replaces."""
+    rows = [(0, 0, x, v1, v2, dither) for x, v1, v2, dither in LEAD_IN_CYCLES]
     for k in range(8):
-        toward = 1.0 if ideal_threshold(k) > 0 else -1.0
-        rows.append((toward * abs(V1_PASS2[k]), toward * V2_PASS2[k], DITHER_PASS2[k]))
+        rows.append((k, 0, ideal_threshold(k), 0.0, 0.0, 0))
+    for k in range(8):
+        rows.append((k, 0, ideal_threshold(k), 0.0, 0.0, 0))
+    for k in range(8):
+        rows.append((k, 1, ideal_threshold((k + 1) % 8), 0.0, 0.0, 0))
+    for k in range(8):
+        rows.append((k, 1, ideal_threshold((k + 1) % 8), 0.0, 0.0, 0))
     return rows
 
 
-def quantizer_control(vdd, saves):
-    """Control section: pass 1, placement of pass 2 in ngspice's own language, pass 2.
+def smaller(a, b):
+    return f"(({a}) + ({b}) - abs(({a}) - ({b}))) / 2"
 
-    One transient: it stops after pass 1, the control section places pass 2 by altering x's
-    PWL and resumes, so pass 2 needs no operating point and no lead-in of its own (the first
-    cycle after an operating point read 2 mV off at tt)."""
-    half = vdd / 2
-    lead = 1
-    pass1 = [ideal_threshold(7), ideal_threshold(0) - CALIBRATION_V / NOMINAL_GAIN] + \
-        [ideal_threshold(k) for k in range(8)]
-    tested = [7, 0] + list(range(8)) + list(range(8))
-    first = len(pass1)
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=9", "save " + " ".join(saves), ""]
-    pause = CYCLE_NS * (first - 1) + 25.0 + 5.0
-    stop = CYCLE_NS * (len(tested) - 1) + 25.0 + 5.0
-    lines += ["* PASS 1", f"stop when time > {pause:g}n", f"tran 50n {stop:g}n", ""]
-    lines += ["* EACH CYCLE: STROBE EDGE, LATCH INPUT, GATE DIFFERENCE OF THE COMPARATOR UNDER TEST",
-              "let latchdiff = v(sump) - v(sumn)"]
+
+def larger(a, b):
+    return f"(({a}) + ({b}) + abs(({a}) - ({b}))) / 2"
+
+
+def clamped(name, centre):
+    """Control lines that hold name within CLAMP_V of centre."""
+    return [f"let offset = {name} - {centre}",
+            "let offset = " + smaller("offset", "clamp"),
+            "let offset = " + larger("offset", "-clamp"),
+            f"let {name} = {centre} + offset"]
+
+
+def control_sources(saves):
+    """Rebuild every driven PWL from the schedule vectors for cycles 0 to count - 1.
+
+    Each value holds for cycle m from 50m + 1 to 50(m + 1) ns, 1 ns edges. The rotation lines
+    move 4 ns after the strobe rises, as the logic moves them, so the state of cycle m is loaded
+    at 29 + 50(m - 1) ns; they run to cycle count, whose state the schedule already holds."""
+    lines = ["* SOURCES", "let points = 4 * count - 2"]
+    names = ("x", "v1", "v2", "high", "low")
+    for name in names:
+        lines.append(f"let source_{name} = vector(points) * 0")
+    lines += ["let source_x[1] = cycle_x[0]", "let source_v1[1] = cycle_v1[0]",
+              "let source_v2[1] = cycle_v2[0]",
+              "let source_high[1] = supply * (cycle_dither[0] gt 0)",
+              "let source_low[1] = supply * (cycle_dither[0] lt 0)",
+              "let m = 0", "while m lt count - 1", "  let at = 50n * (m + 1)"]
+    values = {"x": "cycle_x[{i}]", "v1": "cycle_v1[{i}]", "v2": "cycle_v2[{i}]",
+              "high": "supply * (cycle_dither[{i}] gt 0)", "low": "supply * (cycle_dither[{i}] lt 0)"}
+    for name in names:
+        lines += [f"  let source_{name}[4 * m + 2] = at",
+                  f"  let source_{name}[4 * m + 3] = " + values[name].format(i="m"),
+                  f"  let source_{name}[4 * m + 4] = at + 1n",
+                  f"  let source_{name}[4 * m + 5] = " + values[name].format(i="m + 1")]
+    lines += ["  let m = m + 1", "end", "let points = 4 * count + 2"]
+    for r in STATES:
+        lines += [f"let line{r} = vector(points) * 0", f"let line{r}[1] = supply * (cycle_state[0] eq {r})"]
+    lines += ["let m = 1", "while m le count", "  let at = 29n + 50n * (m - 1)"]
+    for r in STATES:
+        lines += [f"  let line{r}[4 * m - 2] = at",
+                  f"  let line{r}[4 * m - 1] = supply * (cycle_state[m - 1] eq {r})",
+                  f"  let line{r}[4 * m] = at + 0.2n",
+                  f"  let line{r}[4 * m + 1] = supply * (cycle_state[m] eq {r})"]
+    lines += ["  let m = m + 1", "end",
+              "alter @vx[pwl] = [ $&source_x ]",
+              "alter @vv1[pwl] = [ $&source_v1 ]",
+              "alter @vv2[pwl] = [ $&source_v2 ]",
+              "alter @vditherhi0[pwl] = [ $&source_high ]",
+              "alter @vditherhi1[pwl] = [ $&source_high ]",
+              "alter @vditherlo0[pwl] = [ $&source_low ]",
+              "alter @vditherlo1[pwl] = [ $&source_low ]"]
+    lines += [f"alter @vrotation{r}[pwl] = [ $&line{r} ]" for r in STATES]
+    # delete all clears the save list too, which the first transient would then ignore
+    lines += ["let stop_at = 50n * (count - 1) + 30n", "delete all", "save " + " ".join(saves),
+              "stop when time > $&stop_at"]
+    return lines
+
+
+def control_measure(vdd):
+    """Read cycles measured to count - 1: latch input, gate difference, response at the
+    placement's read time and decision of the comparator under test."""
+    half = f"{vdd / 2:g}"
+    lines = ["* READINGS", "let latchdiff = v(sump) - v(sumn)"]
     for k in range(8):
         lines += [f"let gatediff{k} = v(xcomparator{k}.refgatep) - v(xcomparator{k}.refgaten)",
                   f"let latched{k} = v(xcomparator{k}.latchb) - v(xcomparator{k}.latcha)"]
-    for m in range(lead, first):
-        k = tested[m]
-        lines += [f"meas tran edge{m} when v(strobe)={half:g} rise={m + 1}",
-                  f"let before{m} = edge{m} - 0.1n",
-                  f"meas tran latch{m} find latchdiff at=$&before{m}",
-                  f"meas tran gate{m} find gatediff{k} at=$&before{m}",
-                  f"meas tran x{m} find v(x) at=$&before{m}",
-                  f"let excess{m} = latch{m} - gate{m}"]
-    lines += ["",
-              "* READ TIME: comparator 0's larger response reaches PLACE_V",
-              "let response = abs(latched0)",
-              f"meas tran cross1 when response={PLACE_V:g} rise=1 from=$&edge1",
-              f"meas tran cross2 when response={PLACE_V:g} rise=1 from=$&edge2",
-              "let wait1 = cross1 - edge1",
-              "let wait2 = cross2 - edge2",
-              "let wait = (wait1 + wait2 - abs(wait1 - wait2))/2"]
-    for m in range(lead, first):
-        k = tested[m]
-        lines += [f"let reading{m} = edge{m} + wait",
-                  f"meas tran response{m} find latched{k} at=$&reading{m}"]
-    lines += ["",
-              "* PLACEMENT",
-              "* slope of comparator 0 between its two cycles; summer gain and offset by least squares",
-              "let slope = (response2 - response1)/(excess2 - excess1)",
-              "let xs = vector(" + str(first - lead) + ")",
-              "let ls = vector(" + str(first - lead) + ")"]
-    for m in range(lead, first):
-        lines += [f"let xs[{m - lead}] = x{m}", f"let ls[{m - lead}] = latch{m}"]
-    lines += ["let gain = (mean(xs*ls) - mean(xs)*mean(ls))/(mean(xs*xs) - mean(xs)^2)",
-              "let intercept = mean(ls) - gain*mean(xs)"]
+    lines += ["let m = measured", "while m lt count",
+              "  let rise = m + 1",
+              f"  meas tran edge when v(strobe)={half} rise=$&rise",
+              "  let before = edge - 0.1n",
+              "  let read_at = edge + wait",
+              f"  let decide = edge + {DECISION_NS:g}n",
+              "  meas tran latch find latchdiff at=$&before",
+              "  foreach line 0 1 2 3 4 5 6 7",
+              "    if cycle_comparator[m] eq $line",
+              "      meas tran gate find gatediff$line at=$&before",
+              "      meas tran response find latched$line at=$&read_at",
+              "      meas tran level find v(out$line) at=$&decide",
+              "    end",
+              "  end",
+              "  let cycle_latch[m] = latch",
+              "  let cycle_gate[m] = gate",
+              "  let cycle_excess[m] = latch - gate",
+              "  let cycle_response[m] = response",
+              f"  let cycle_decision[m] = level gt {half}",
+              "  let m = m + 1", "end", "let measured = count"]
+    return lines
+
+
+def control_gates(target, cycle, vdd):
+    """Gate difference of every comparator before the strobe of a cycle."""
+    lines = [f"meas tran edge when v(strobe)={vdd / 2:g} rise={cycle + 1}",
+             "let before = edge - 0.1n"]
     for k in range(8):
-        m = first - 8 + k
-        lines += [f"let trip{k} = excess{m} - response{m}/slope",
-                  f"let trip{k} = (trip{k} + {CLAMP_V:g} - abs(trip{k} - {CLAMP_V:g}))/2",
-                  f"let trip{k} = (trip{k} - {CLAMP_V:g} + abs(trip{k} + {CLAMP_V:g}))/2",
-                  f"let place{k} = (gate{m} + trip{k} - intercept)/gain",
-                  f"echo \"place {k} $&trip{k} $&place{k}\""]
-    lines += ["", "* PASS 2", f"let source = vector({4 * len(tested)})"]
-    values = [f"{v:.6g}" for v in pass1] + [f"place{k}" for k in range(8)]
-    index = 0
-    lines += [f"let source[0] = 0", f"let source[1] = {values[0]}"]
-    index = 2
-    for m in range(len(tested) - 1):
-        end = CYCLE_NS * (m + 1)
-        lines += [f"let source[{index}] = {end:g}n", f"let source[{index + 1}] = {values[m]}",
-                  f"let source[{index + 2}] = {end + 1:g}n", f"let source[{index + 3}] = {values[m + 1]}"]
-        index += 4
-    lines[lines.index(f"let source = vector({4 * len(tested)})")] = f"let source = vector({index})"
-    lines += ["alter @vx[pwl] = [ $&source ]", "delete all", "resume",
-              "wrdata quantizer.txt " + " ".join(saves), ".endc"]
-    return "\n".join(lines), pass1, tested
+        lines += [f"meas tran gate find gatediff{k} at=$&before", f"let {target}[{k}] = gate"]
+    return lines
+
+
+def quantizer_control(vdd, saves):
+    """Control section: one transient from reset, stopped after each pass to place the next."""
+    schedule = static_schedule()
+    padding = MAX_CYCLES - len(schedule)
+    columns = list(zip(*schedule))
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=9", "save " + " ".join(saves), "",
+             "* SCHEDULE",
+             f"let supply = {vdd:g}", f"let half = {vdd / 2:g}",
+             f"let clamp = {CLAMP_V:g}", f"let push = {PUSH_V:g}", f"let fraction = {PUSH_FRACTION:g}"]
+    for name, column, last in (("comparator", columns[0], 0), ("state", columns[1], STATES[-1]),
+                               ("x", columns[2], 0), ("v1", columns[3], 0), ("v2", columns[4], 0),
+                               ("dither", columns[5], 0)):
+        # parentheses keep compose from reading "0.2 -0.7" as one difference
+        values = [f"({value:.6g})" for value in column] + [f"({last:g})"] * padding
+        lines.append(f"compose cycle_{name} values " + " ".join(values))
+    for name in ("latch", "gate", "excess", "response", "decision"):
+        lines.append(f"let cycle_{name} = vector({MAX_CYCLES}) * 0")
+    lines += ["let gate0 = vector(8) * 0", "let gate1 = vector(8) * 0",
+              "let trip0 = vector(8) * 0", "let slope0 = vector(8) * 0",
+              f"let count = {LEAD_IN}", "let measured = 0", "let wait = 1n", ""]
+    lines += control_sources(saves)
+    lines += [f"tran 50n {CYCLE_NS * MAX_CYCLES + 5:g}n", ""]
+
+    # lead-in: placement gain and weights, read time and slope from comparator 0
+    lines += ["* LEAD-IN", "let latched0 = v(xcomparator0.latchb) - v(xcomparator0.latcha)",
+              "let magnitude = abs(latched0)",
+              f"meas tran edge4 when v(strobe)={vdd / 2:g} rise={LEAD_IN - 1}",
+              f"meas tran edge5 when v(strobe)={vdd / 2:g} rise={LEAD_IN}",
+              f"meas tran cross4 when magnitude={PLACE_V:g} rise=1 from=$&edge4",
+              f"meas tran cross5 when magnitude={PLACE_V:g} rise=1 from=$&edge5",
+              "let wait4 = cross4 - edge4", "let wait5 = cross5 - edge5",
+              "let wait = (wait4 + wait5 - abs(wait4 - wait5)) / 2"]
+    lines += control_measure(vdd)
+    lines += ["let gain = (cycle_latch[5] - cycle_latch[4]) / (cycle_x[5] - cycle_x[4])",
+              "let intercept = cycle_latch[5] - gain * cycle_x[5]",
+              "let slope = abs((cycle_response[5] - cycle_response[4]) / (cycle_excess[5] - cycle_excess[4]))",
+              "echo \"lead-in gain $&gain intercept $&intercept slope $&slope wait $&wait\""]
+    lines += control_gates("gate0", LEAD_IN - 1, vdd)
+    lines += ["* PASS 1: EACH COMPARATOR ON ITS GATE DIFFERENCE"]
+    for k in range(8):
+        lines.append(f"let cycle_x[{LEAD_IN + k}] = (gate0[{k}] - intercept) / gain")
+    lines += [f"let count = {LEAD_IN + 8}"] + control_sources(saves) + ["resume", ""]
+
+    # pass 2 across the trip estimated from pass 1
+    lines += control_measure(vdd) + ["* PASS 2: ACROSS THE ESTIMATED TRIP"]
+    for k in range(8):
+        m = LEAD_IN + k
+        lines += [f"let estimate = cycle_excess[{m}] - cycle_response[{m}] / slope",
+                  *clamped("estimate", f"cycle_excess[{m}]"),
+                  f"let target = estimate + (1 - 2 * cycle_decision[{m}]) * (push + fraction * abs(cycle_excess[{m}] - estimate))",
+                  f"let cycle_x[{m + 8}] = (cycle_gate[{m}] + target - intercept) / gain",
+                  f"echo \"place {m + 8} comparator {k} target $&target\""]
+    lines += [f"let count = {LEAD_IN + 16}"] + control_sources(saves) + ["resume", ""]
+
+    # state 1 pass A at the trip of state 0, on the gate that comparator k + 1 had there
+    lines += control_measure(vdd) + ["* TRIPS OF STATE 0"]
+    for k in range(8):
+        first, second = LEAD_IN + k, LEAD_IN + 8 + k
+        lines += [f"let slope0[{k}] = (cycle_response[{second}] - cycle_response[{first}]) / (cycle_excess[{second}] - cycle_excess[{first}] + 1e-9)",
+                  f"if slope0[{k}] le 0", f"  let slope0[{k}] = slope", "end",
+                  f"let estimate = cycle_excess[{second}] - cycle_response[{second}] / slope0[{k}]",
+                  *clamped("estimate", f"cycle_excess[{second}]"),
+                  f"let trip0[{k}] = estimate",
+                  f"let gate0[{k}] = cycle_gate[{second}]"]
+    lines += ["* PASS A: STATE 1"]
+    for k in range(8):
+        m = LEAD_IN + 16 + k
+        lines += [f"let target = trip0[{k}]",
+                  f"let cycle_x[{m}] = (gate0[{(k + 1) % 8}] + target - intercept) / gain",
+                  f"echo \"place {m} comparator {k} target $&target\""]
+    lines += [f"let count = {LEAD_IN + 24}"] + control_sources(saves) + ["resume", ""]
+
+    # state 1 pass B across the trip estimated from pass A through the comparator's own slope
+    lines += control_measure(vdd) + control_gates("gate1", LEAD_IN + 23, vdd)
+    lines += ["* PASS B: ACROSS THE ESTIMATED TRIP"]
+    for k in range(8):
+        m = LEAD_IN + 16 + k
+        lines += [f"let estimate = cycle_excess[{m}] - cycle_response[{m}] / slope0[{k}]",
+                  *clamped("estimate", f"cycle_excess[{m}]"),
+                  f"let target = estimate + (1 - 2 * cycle_decision[{m}]) * (push + fraction * abs(cycle_excess[{m}] - estimate))",
+                  f"let cycle_x[{m + 8}] = (gate1[{k}] + target - intercept) / gain",
+                  f"echo \"place {m + 8} comparator {k} target $&target\""]
+    lines += [f"let count = {STATIC_CYCLES}"] + control_sources(saves) + ["resume", ""]
+
+    # further cycles wherever a comparator's cycles in a state decided alike
+    lines += ["* BRACKETS", "let extra_round = 0", "let open = 1",
+              "while open gt 0.5"] + ["  " + line for line in control_measure(vdd)] + [
+        "  let seen_low = vector(16) * 0", "  let seen_high = vector(16) * 0",
+        "  let below = 0 * vector(16) - 1", "  let above = 0 * vector(16) + 1",
+        "  let last = 0 * vector(16) - 1", "  let previous = 0 * vector(16) - 1",
+        f"  let m = {LEAD_IN}", "  while m lt count",
+        "    let reading = 8 * cycle_state[m] + cycle_comparator[m]",
+        "    if cycle_decision[m]",
+        "      let seen_high[reading] = 1",
+        "      let above[reading] = " + smaller("above[reading]", "cycle_excess[m]"),
+        "    else",
+        "      let seen_low[reading] = 1",
+        "      let below[reading] = " + larger("below[reading]", "cycle_excess[m]"),
+        "    end",
+        "    let previous[reading] = last[reading]",
+        "    let last[reading] = m",
+        "    let m = m + 1", "  end",
+        "  let open = 16 - 16 * mean(seen_low * seen_high)",
+        f"  if open gt 0.5 and extra_round lt {EXTRA_ROUNDS}",
+        "    let present = cycle_state[count - 1]",
+        "    let added = 0",
+        "    let pass = 0",
+        "    while pass lt 2",
+        "      let reading = 0",
+        "      while reading lt 16",
+        "        let held = floor(reading / 8)",
+        "        let k = reading - 8 * held",
+        "        let wanted = (pass eq 0) * (held eq present) + (pass eq 1) * (held ne present)",
+        "        if wanted * (1 - seen_low[reading] * seen_high[reading]) gt 0",
+        "          if pass eq 1 and added eq 0",
+        "            let cycle_comparator[count] = cycle_comparator[count - 1]",
+        "            let cycle_state[count] = present",
+        "            let cycle_x[count] = cycle_x[count - 1]",
+        "            let count = count + 1",
+        "            let added = 1",
+        "          end",
+        "          let one = last[reading]",
+        "          let two = previous[reading]",
+        "          let own = slope0[k]",
+        "          let secant = (cycle_response[one] - cycle_response[two]) / (cycle_excess[one] - cycle_excess[two] + 1e-9)",
+        "          if secant gt 0",
+        "            let own = secant",
+        "          end",
+        "          let estimate = cycle_excess[one] - cycle_response[one] / own",
+    ] + ["          " + line for line in clamped("estimate", "cycle_excess[one]")] + [
+        "          let stride = (push + fraction * abs(cycle_excess[one] - estimate)) * 2 ^ (extra_round + 1)",
+        "          if seen_high[reading]",
+        "            let target = " + smaller("estimate", "above[reading]") + " - stride",
+        "          else",
+        "            let target = " + larger("estimate", "below[reading]") + " + stride",
+        "          end",
+        "          let held_gate = gate0[k] * (held eq 0) + gate1[k] * (held eq 1)",
+        "          let cycle_comparator[count] = k",
+        "          let cycle_state[count] = held",
+        "          let cycle_x[count] = (held_gate + target - intercept) / gain",
+        "          echo \"place $&count comparator $&k state $&held target $&target\"",
+        "          let count = count + 1",
+        "          let added = 1",
+        "        end",
+        "        let reading = reading + 1",
+        "      end",
+        "      let pass = pass + 1",
+        "    end",
+        "    let cycle_state[count] = cycle_state[count - 1]",
+    ] + ["    " + line for line in control_sources(saves)] + [
+        "    let extra_round = extra_round + 1",
+        "    resume",
+        "  else",
+        "    let open = 0",
+        "  end",
+        "end", "",
+        "* SCHEDULE AS RUN",
+        "let m = 0", "while m lt count",
+        "  let k = cycle_comparator[m]", "  let held = cycle_state[m]",
+        "  echo \"cycle $&m $&k $&held\"",
+        "  let m = m + 1", "end",
+        "wrdata quantizer.txt " + " ".join(saves), ".endc"]
+    return "\n".join(lines)
 
 
 def quantizer_deck(folder, header, netlist, vdd):
-    saves = quantizer_saves()
-    control, pass1, tested = quantizer_control(vdd, saves)
-    path = render("quantizer.sp", folder, "quantizer.sp", {
-        "HEADER": header, "NETLIST": netlist, "X": pwl(pass1), "CONTROL": control})
-    return path, tested
+    control = quantizer_control(vdd, quantizer_saves())
+    return render("quantizer.sp", folder, "quantizer.sp", {
+        "HEADER": header, "NETLIST": netlist, "CONTROL": control})
 
 
-def cycle_readings(data, cycles, tested, vdd):
-    """Latch input, gate difference, responses over READ_NS and decision of each cycle."""
+def run_schedule(text):
+    """Comparator and rotation state of each cycle, from the control section's output."""
+    schedule = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0] == "cycle":
+            try:
+                m, k, state = (int(round(float(part))) for part in parts[1:])
+            except ValueError:
+                raise FiguresError(f"quantizer: unreadable line '{line.strip()}'")
+            schedule[m] = (k, state)
+    if not schedule or sorted(schedule) != list(range(len(schedule))):
+        raise FiguresError("quantizer: the run's schedule is missing or has gaps")
+    if len(schedule) < STATIC_CYCLES:
+        raise FiguresError(f"quantizer: only {len(schedule)} cycles run")
+    return [schedule[m] for m in range(len(schedule))]
+
+
+def cycle_readings(data, schedule, vdd):
+    """Inputs, latch input, gate differences, responses over READ_NS and decision of each cycle."""
     time_s = data["time"]
     strobe = data["v(strobe)"]
     latch = data["v(sump)"] - data["v(sumn)"]
     rows = []
-    for m in range(cycles):
-        k = tested[m]
+    for m, (k, state) in enumerate(schedule):
         window = np.where((time_s > (25.0 + CYCLE_NS * m - 10.0) * 1e-9) & (strobe > vdd / 2))[0]
         if len(window) == 0 or window[0] == 0:
             raise FiguresError(f"quantizer: no strobe in cycle {m}")
         i = window[0]
         edge = np.interp(vdd / 2, [strobe[i - 1], strobe[i]], [time_s[i - 1], time_s[i]])
+        if edge > (25.0 + CYCLE_NS * m + 5.0) * 1e-9:
+            raise FiguresError(f"quantizer: strobe of cycle {m} missing")
         before = edge - 0.1e-9
-        gate = data[f"v(xcomparator{k}.refgatep)"] - data[f"v(xcomparator{k}.refgaten)"]
-        response = data[f"v(xcomparator{k}.latchb)"] - data[f"v(xcomparator{k}.latcha)"]
-        if time_s[-1] < edge + 3e-9:
+        if time_s[-1] < edge + DECISION_NS * 1e-9:
             raise FiguresError(f"quantizer: cycle {m} ends before its decision")
+
+        def at(name, moment=before):
+            return float(np.interp(moment, time_s, data[name]))
+
+        gates = [at(f"v(xcomparator{c}.refgatep)") - at(f"v(xcomparator{c}.refgaten)") for c in range(8)]
+        response = data[f"v(xcomparator{k}.latchb)"] - data[f"v(xcomparator{k}.latcha)"]
         rows.append({
+            "cycle": m,
             "comparator": k,
-            "x": float(np.interp(before, time_s, data["v(x)"])),
-            "v1": float(np.interp(before, time_s, data["v(v1)"])),
-            "v2": float(np.interp(before, time_s, data["v(v2)"])),
-            "dither": float(np.interp(before, time_s, data["v(ditherhi0)"])
-                            - np.interp(before, time_s, data["v(ditherlo0)"])) / vdd,
+            "state": state,
+            "x": at("v(x)"),
+            "v1": at("v(v1)"),
+            "v2": at("v(v2)"),
+            "dither": (at("v(ditherhi0)") - at("v(ditherlo0)")) / vdd,
             "latch": float(np.interp(before, time_s, latch)),
-            "gate": float(np.interp(before, time_s, gate)),
+            "gate": gates[k],
+            "gates": gates,
             "response": np.interp(edge + READ_NS * 1e-9, time_s, response),
-            "decision": float(np.interp(edge + 3e-9, time_s, data[f"v(out{k})"])) > vdd / 2,
+            "decision": at(f"v(out{k})", edge + DECISION_NS * 1e-9) > vdd / 2,
         })
     return rows
 
 
 def trip_point(first, second):
-    """Latch-referred offset from two cycles of one comparator, the second near its trip."""
-    ok = (np.abs(first["response"]) <= LINEAR_V) & (np.abs(second["response"]) <= LINEAR_V)
+    """Latch-referred trip of one comparator from two cycles that decide apart.
+
+    The secant of the two responses is read at the latest time at which both are within
+    LINEAR_V. A root outside the bracket of the two inputs is taken at the bracket's nearer end,
+    and one more than twice the bracket's span outside it fails: the responses then contradict
+    the decisions."""
+    for row in (first, second):
+        if not all(name in row for name in ("latch", "gate", "response", "decision")):
+            raise FiguresError("quantizer: cycle record incomplete")
+    if first["decision"] == second["decision"]:
+        raise FiguresError("quantizer: the two cycles decide alike, so they do not bracket the trip")
+    low, high = (first, second) if not first["decision"] else (second, first)
+    below = low["latch"] - low["gate"]
+    above = high["latch"] - high["gate"]
+    if not above > below:
+        raise FiguresError(f"quantizer: decisions against the inputs ({below * 1e3:.3f} mV decided "
+                           f"low, {above * 1e3:.3f} mV high)")
+    ok = (np.abs(low["response"]) <= LINEAR_V) & (np.abs(high["response"]) <= LINEAR_V)
     if not ok.any():
         raise FiguresError("quantizer: no read time with both responses in range")
     j = np.where(ok)[0][-1]
-    excess1 = first["latch"] - first["gate"]
-    excess2 = second["latch"] - second["gate"]
-    r1, r2 = first["response"][j], second["response"][j]
-    if (r2 - r1) * (excess2 - excess1) <= 0:
-        return None
-    return excess2 - r2 * (excess2 - excess1) / (r2 - r1), READ_NS[j]
+    r_low, r_high = low["response"][j], high["response"][j]
+    if not r_high > r_low:
+        raise FiguresError("quantizer: latch response not rising with the input")
+    span = above - below
+    trip = below - r_low * span / (r_high - r_low)
+    outside = max(below - trip, trip - above, 0.0)
+    if outside > 2 * span:
+        raise FiguresError(f"quantizer: secant extrapolated {outside * 1e3:.3f} mV beyond a "
+                           f"{span * 1e3:.3f} mV bracket")
+    bounded = outside > 0
+    return min(max(trip, below), above), READ_NS[j], bounded
 
 
-def extrapolated_trip(second, slopes):
-    """Trip point from the cycle near the trip and the other comparators' slopes.
+def bracket(rows):
+    """The two cycles of one comparator in one state that decide apart with the least span."""
+    lows = [row for row in rows if not row["decision"]]
+    highs = [row for row in rows if row["decision"]]
+    if not lows or not highs:
+        raise FiguresError("quantizer: every cycle decides alike, so none bracket the trip")
+    low = max(lows, key=lambda row: row["latch"] - row["gate"])
+    high = min(highs, key=lambda row: row["latch"] - row["gate"])
+    return low, high
 
-    Used where pass 2 landed on the same side as pass 1 and as close, so that the two cycles
-    give no secant: the comparator's own response at a read time is divided by the median slope
-    of the comparators whose secant held, at that read time.
-    """
-    ok = np.abs(second["response"]) <= LINEAR_V
-    if not ok.any() or not slopes:
-        raise FiguresError("quantizer: no secant and no slope to extrapolate a trip point")
-    j = np.where(ok)[0][-1]
-    slope = float(np.median([row[j] for row in slopes]))
-    if not slope > 0:
-        raise FiguresError("quantizer: the comparators' slopes are not positive")
-    return second["latch"] - second["gate"] - second["response"][j] / slope
+
+def summer_fit(rows):
+    """Least squares latch = gain (x + a1 v1 + a2 v2 + d dither) + intercept over the cycles."""
+    design = np.array([[row["x"], row["v1"], row["v2"], row["dither"], 1.0] for row in rows])
+    latch = np.array([row["latch"] for row in rows])
+    for column, name in ((1, "v1"), (2, "v2"), (3, "dither")):
+        if np.count_nonzero(np.abs(design[:, column]) > 1e-6) < 2:
+            raise FiguresError(f"quantizer: {name} moved in fewer than two cycles")
+    coefficients, _, rank, _ = np.linalg.lstsq(design, latch, rcond=None)
+    if rank < 5:
+        raise FiguresError("quantizer: summer fit is singular")
+    gain = float(coefficients[0])
+    if not gain > 0:
+        raise FiguresError(f"quantizer: summer gain {gain:g}")
+    residual = latch - design @ coefficients
+    return {"gain": gain, "weights": [1.0, float(coefficients[1] / gain), float(coefficients[2] / gain)],
+            "dither": float(coefficients[3] / gain), "intercept": float(coefficients[4]),
+            "residual_v": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def split_thresholds(positions):
+    """Comparator and threshold parts of x-referred trips, positions[(state, k)].
+
+    Comparator k in state r holds threshold (k + r) mod 8, so the readings of two states link all
+    sixteen unknowns in one loop and leave only a common shift open. That shift goes to the
+    thresholds: the comparator parts have zero mean. The threshold parts then split into the tap
+    scale, the least-squares slope over the nominal thresholds, and the error left on each."""
+    equations = []
+    values = []
+    for (state, k), value in positions.items():
+        row = np.zeros(16)
+        row[(k + state) % 8] = 1.0
+        row[8 + k] = 1.0
+        equations.append(row)
+        values.append(value)
+    held = {(k + state) % 8 for state, k in positions}
+    comparators = {k for _, k in positions}
+    if held != set(range(8)) or comparators != set(range(8)):
+        raise FiguresError("quantizer: readings do not cover every threshold and comparator")
+    equations.append(np.concatenate([np.zeros(8), np.ones(8)]))
+    values.append(0.0)
+    equations = np.array(equations)
+    solution, _, rank, _ = np.linalg.lstsq(equations, np.array(values), rcond=None)
+    if rank < 16:
+        raise FiguresError("quantizer: readings leave thresholds and comparators apart undetermined")
+    closure = equations[:-1] @ solution - np.array(values[:-1])
+    thresholds = solution[:8]
+    comparator = solution[8:]
+    nominal = np.array([ideal_threshold(j) for j in range(8)])
+    scale = float(thresholds @ nominal / (nominal @ nominal))
+    return {"comparator_error_v": [float(v) for v in comparator],
+            "threshold_error_v": [float(v) for v in thresholds - scale * nominal],
+            "tap_scale": scale, "closure_v": float(np.max(np.abs(closure)))}
+
+
+def rotation_residual(before, moved, settled):
+    """Fraction of each gate difference's move left at the first strobe after it.
+
+    before, moved and settled hold every comparator's gate difference in the last cycle of the
+    old state, at the first strobe of the new one, and settled in the new one; the largest move
+    weighs most."""
+    before, moved, settled = (np.asarray(v, dtype=float) for v in (before, moved, settled))
+    travel = before - settled
+    if not np.any(np.abs(travel) > 1e-3):
+        raise FiguresError("quantizer: no gate moved with the rotation")
+    return float(np.sum((moved - settled) * travel) / np.sum(travel ** 2))
+
+
+def settled_gates(rows, state):
+    """Median gate differences of the cycles of one state two or more cycles after a move."""
+    chosen = [rows[m]["gates"] for m in range(LEAD_IN, len(rows))
+              if rows[m]["state"] == state and rows[m - 1]["state"] == state
+              and rows[m - 2]["state"] == state]
+    if len(chosen) < 4:
+        raise FiguresError(f"quantizer: too few settled cycles in rotation state {state}")
+    return np.median(np.array(chosen), axis=0)
+
+
+def quantizer_figures(folder, header, netlist, vdd):
+    deck = quantizer_deck(folder, header, netlist, vdd)
+    text, cpu = run_deck(deck)
+    schedule = run_schedule(text)
+    rows = cycle_readings(load_wrdata(os.path.join(folder, "quantizer.txt")), schedule, vdd)
+    summer = summer_fit(rows[1:])
+    positions = {}
+    trips = {}
+    bounded = 0
+    for state in STATES:
+        gates = settled_gates(rows, state)
+        for k in range(8):
+            cycles = [row for row in rows[LEAD_IN:] if row["state"] == state and row["comparator"] == k]
+            try:
+                trip, _, edge = trip_point(*bracket(cycles))
+            except FiguresError as error:
+                raise FiguresError(f"{error} (comparator {k}, rotation state {state})")
+            bounded += edge
+            trips[(state, k)] = trip
+            positions[(state, k)] = (gates[k] + trip - summer["intercept"]) / summer["gain"]
+    parts = split_thresholds(positions)
+    move = next(m for m in range(LEAD_IN + 1, len(rows)) if rows[m]["state"] != rows[m - 1]["state"])
+    residual = rotation_residual(rows[move - 1]["gates"], rows[move]["gates"],
+                                 settled_gates(rows, rows[move]["state"]))
+    return {"summer": summer, "parts": parts, "trips": trips, "residual": residual,
+            "bounded": bounded, "cycles": len(rows), "cpu": cpu}
 
 
 # OTAS
@@ -426,44 +774,6 @@ def capacitor_figures(folder, header, netlist):
     return unit_cap, sides, summer, cpu
 
 
-def quantizer_figures(folder, header, netlist, vdd):
-    deck, tested = quantizer_deck(folder, header, netlist, vdd)
-    _, cpu = run_deck(deck)
-    rows = cycle_readings(load_wrdata(os.path.join(folder, "quantizer.txt")), len(tested),
-                          tested, vdd)
-    # cycle 0 settles, cycle 1 calibrates the slope, cycles 2 to 9 put comparator k on its tap,
-    # cycles 10 to 17 put it near its trip
-    trips = [trip_point(rows[2 + k], rows[10 + k]) for k in range(8)]
-    slopes = []
-    for k in range(8):
-        first, second = rows[2 + k], rows[10 + k]
-        if trips[k] is not None:
-            slopes.append((second["response"] - first["response"])
-                          / ((second["latch"] - second["gate"]) - (first["latch"] - first["gate"])))
-    offsets = []
-    bounded = 0
-    for k in range(8):
-        first, second = rows[2 + k], rows[10 + k]
-        if trips[k] is None:
-            offset = extrapolated_trip(second, slopes)
-        else:
-            offset, _ = trips[k]
-        # The decision of the cycle near the trip bounds the fit: where they disagree, the trip
-        # lies between the fit and that cycle's input, which is then taken.
-        excess = second["latch"] - second["gate"]
-        if second["decision"] != (excess > offset):
-            if abs(excess - offset) > DECISION_SLACK_V:
-                raise FiguresError(f"quantizer: comparator {k} decided against its fitted trip "
-                                   f"point ({excess * 1e3:.3f} mV against {offset * 1e3:.3f} mV)")
-            offset = excess
-            bounded += 1
-        offsets.append(offset)
-    xs = np.array([r["x"] for r in rows[1:]])
-    latches = np.array([r["latch"] for r in rows[1:]])
-    gain = float(np.polyfit(xs, latches, 1)[0])
-    return offsets, gain, bounded, cpu
-
-
 def measure(folder, header, netlist):
     """Simulate the blocks at the corner and sample of header; return the model's figures."""
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -474,9 +784,10 @@ def measure(folder, header, netlist):
     with open(os.path.join(folder, ".spiceinit"), "w") as init:
         init.write("\n".join(SPICEINIT) + "\n")
     otas, ladder, cpu_ota = ota_figures(folder, header, netlist)
-    unit_cap, sides, summer, cpu_cap = capacitor_figures(folder, header, netlist)
-    offsets, gain, bounded, cpu_quantizer = quantizer_figures(folder, header, netlist, vdd)
-    c_x = summer["vplatex"]
+    unit_cap, sides, _, cpu_cap = capacitor_figures(folder, header, netlist)
+    quantizer = quantizer_figures(folder, header, netlist, vdd)
+    fit = quantizer["summer"]
+    parts = quantizer["parts"]
     c_s = (sum(unit_cap["p"]) + sum(unit_cap["n"])) / 2
     kelvin = temp_c + 273.15
     figures = {
@@ -486,13 +797,15 @@ def measure(folder, header, netlist):
         "vdd": vdd,
         "ota1": otas["ota1"],
         "ota2": otas["ota2"],
-        "summer_gain": gain,
-        "summer_weights": [1.0, summer["vplatev1"] / c_x, summer["vplatev2"] / c_x],
-        # both dither bits high (or both low, negative) against none: the plates move from vcm
-        # to the references, refp - refn differential; bit 1 carries two thirds of it, bit 0 one
-        "dither_weight": (summer["vplated0"] + summer["vplated1"]) / c_x * (1.3 - 0.5),
-        "comparator_offset_v": offsets,
-        "threshold_error_v": [o / gain for o in offsets],
+        "summer_gain": fit["gain"],
+        "summer_weights": fit["weights"],
+        # both dither bits high (or both low, negative) against none
+        "dither_weight": fit["dither"],
+        "comparator_offset_v": [error * fit["gain"] for error in parts["comparator_error_v"]],
+        "comparator_error_v": parts["comparator_error_v"],
+        "threshold_error_v": parts["threshold_error_v"],
+        "tap_scale": parts["tap_scale"],
+        "rotation_residual": quantizer["residual"],
         "unit_cap_f": unit_cap,
         "c_int1_f": sides["c_int1"],
         "c_s2_f": sides["c_s2"],
@@ -503,8 +816,8 @@ def measure(folder, header, netlist):
         "ladder_noise_v2_per_hz": ladder,
     }
     check(figures)
-    figures["cpu_s"] = {"ota": cpu_ota, "capacitors": cpu_cap, "quantizer": cpu_quantizer}
-    figures["offsets_bounded"] = bounded
+    figures["cpu_s"] = {"ota": cpu_ota, "capacitors": cpu_cap, "quantizer": quantizer["cpu"]}
+    figures["offsets_bounded"] = quantizer["bounded"]
     return figures
 
 
@@ -515,7 +828,8 @@ RANGES = {
     "dc_gain": (1, 1e7), "loop_ugb_hz": (1e3, 1e11), "slew_v_per_s": (1e3, 1e12),
     "out_max_v": (0.01, 3.6), "noise_v2_per_hz": (1e-21, 1e-11), "noise_rms_v": (1e-8, 1e-2),
     "summer_gain": (0.001, 1), "dither_weight": (0.0001, 0.4),
-    "comparator_offset_v": (-0.5, 0.5), "threshold_error_v": (-2, 2),
+    "comparator_offset_v": (-0.5, 0.5), "comparator_error_v": (-2, 2), "threshold_error_v": (-2, 2),
+    "tap_scale": (0.5, 2), "rotation_residual": (-0.2, 1),
     "unit_cap_f": (1e-15, 1e-11), "c_int1_f": (1e-15, 1e-10), "c_s2_f": (1e-15, 1e-10),
     "c_int2_f": (1e-15, 1e-10), "ktc_rms_v": (1e-7, 1e-2),
     "ladder_noise_v2_per_hz": (1e-22, 1e-12),
@@ -532,9 +846,9 @@ def check(figures):
             for name, value in figures[ota][mode].items():
                 within(name, value)
     for name in ("summer_gain", "dither_weight", "c_int1_f", "c_s2_f", "c_int2_f", "ktc_rms_v",
-                 "ladder_noise_v2_per_hz"):
+                 "ladder_noise_v2_per_hz", "tap_scale", "rotation_residual"):
         within(name, figures[name])
-    for name in ("comparator_offset_v", "threshold_error_v"):
+    for name in ("comparator_offset_v", "comparator_error_v", "threshold_error_v"):
         for value in figures[name]:
             within(name, value)
     for side in ("p", "n"):

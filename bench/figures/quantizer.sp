@@ -1,12 +1,13 @@
 Comparator offsets in place, summer gain and weights, for the model
 * Template of analysis/block_figures.py, which puts the run's header and cells in place of the
-* two markers and writes the sources' points.
+* two markers and writes the control section, which drives the sources.
 .include @HEADER@
 .include @NETLIST@
 
 * The circuit is the quantizer bench's (summer, ladder, rotation matrix in state 0, eight
-* comparators, phase generator, bootstraps and their loads), with v1, v2 and the dither driven too.
-* Phase 1 of cycle m starts at 12.5 + 50m ns; the strobe is high from 25 + 50m to 37.5 + 50m ns.
+* comparators, phase generator, bootstraps and their loads), with v1, v2, the dither and the
+* rotation lines driven too. Phase 1 of cycle m starts at 12.5 + 50m ns; the strobe is high from
+* 25 + 50m to 37.5 + 50m ns.
 
 * SUPPLIES AND REFERENCES
 vsupply vdd 0 {vdd}
@@ -22,10 +23,11 @@ rvcm vcm_source vcm 10
 cvcm vcm 0 1n
 
 * CLOCK AND RESET
-* 40 MHz, rising at 12.5 + 25i ns; rst_n low from 1 to 5 ns, so phase 1 starts at 12.5 ns.
+* 40 MHz, rising at 12.5 + 25i ns; rst_n low from 0 to 5 ns, so the operating point is the reset
+* state and phase 1 starts at 12.5 ns.
 vclock clock_source 0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
 rclock clock_source clk 50
-vreset reset_source 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 5n 0 5.2n {vdd})
+vreset reset_source 0 pwl(0 0 5n 0 5.2n {vdd})
 rreset reset_source rst_n 50
 
 * PHASES AND BOOTSTRAP
@@ -37,7 +39,7 @@ xbootn xn gaten p1d p1db vdd 0 bootstrap
 * x, v1 and v2 (differential volts) from PWL sources that the control section writes, each holding
 * for cycle m from 50m + 1 to 50(m + 1) ns; x through 50 ohm and the DAC array's 1 pF, v1 and v2
 * through 200 ohm with the integrators' load, as in the quantizer bench.
-vx x 0 pwl(@X@)
+vx x 0 pwl(0 0)
 vv1 v1 0 pwl(0 0)
 vv2 v2 0 pwl(0 0)
 bxp xp_source 0 v = 0.9 + v(x) / 2
@@ -86,8 +88,8 @@ xcomparator6 sump sumn thresholdp6 thresholdn6 strobe out6 outb6 vddcomparators 
 xcomparator7 sump sumn thresholdp7 thresholdn7 strobe out7 outb7 vddcomparators 0 comparator
 
 * ROTATION LINES
-* Driven by the deck as the logic drives them: one-hot, moving 4 ns after the strobe rises (the
-* logic's delay in the top level) with 200 ps edges. State 0 until the deck alters them.
+* Driven by the control section as the logic drives them: one-hot, moving 4 ns after the strobe
+* rises (the logic's delay in the top level) with 200 ps edges.
 vrotation0 rotation0 0 dc {vdd} pwl(0 {vdd})
 vrotation1 rotation1 0 pwl(0 0)
 vrotation2 rotation2 0 pwl(0 0)
