@@ -22,10 +22,11 @@ rvcm vcm_source vcm 10
 cvcm vcm 0 1n
 
 * CLOCK AND RESET
-* 40 MHz, rising at 12.5 + 25i ns; rst_n low from 1 to 5 ns, so phase 1 starts at 12.5 ns.
+* 40 MHz, rising at 12.5 + 25i ns; rst_n low from 0 to 5 ns, so the operating point is the reset
+* state and phase 1 starts at 12.5 ns.
 vclock clock_source 0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
 rclock clock_source clk 50
-vreset reset_source 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 5n 0 5.2n {vdd})
+vreset reset_source 0 pwl(0 0 5n 0 5.2n {vdd})
 rreset reset_source rst_n 50
 
 * PHASES AND BOOTSTRAP
