@@ -818,6 +818,9 @@ def measure(folder, header, netlist):
     check(figures)
     figures["cpu_s"] = {"ota": cpu_ota, "capacitors": cpu_cap, "quantizer": quantizer["cpu"]}
     figures["offsets_bounded"] = quantizer["bounded"]
+    # largest misfit of the sixteen trips to comparator plus threshold parts: a comparator whose
+    # trip also scales with the gate difference it holds shows here
+    figures["split_misfit_v"] = parts["closure_v"]
     return figures
 
 
@@ -889,6 +892,7 @@ def main():
         return 1
     cpu = figures.pop("cpu_s")
     bounded = figures.pop("offsets_bounded")
+    misfit = figures.pop("split_misfit_v")
     with open(args.out, "w") as out:
         json.dump(figures, out, indent=1)
     for name, value in scalars(figures):
@@ -896,6 +900,7 @@ def main():
             continue
         print(f"{name} = {value:.6g}")
     print(f"offsets_bounded = {bounded}")
+    print(f"split_misfit_v = {misfit:.6g}")
     for part, seconds in cpu.items():
         print(f"cpu_{part}_s = {seconds:.1f}")
     return 0
