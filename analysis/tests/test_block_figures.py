@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -7,12 +8,22 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import block_figures  # noqa: E402
 
+CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "quantizer"
+
+
 def cycle(excess, trip, slope, decision=None, comparator=0, state=0):
     # latch response grows with time and with the overdrive (excess - trip)
     growth = block_figures.READ_NS / block_figures.READ_NS[-1]
     return {"latch": excess, "gate": 0.0, "response": slope * growth * (excess - trip),
             "decision": excess > trip if decision is None else decision,
             "comparator": comparator, "state": state}
+
+
+def recorded(name):
+    record = json.loads((CASES / name).read_text())
+    if record["read_ns"] != [round(float(t), 4) for t in block_figures.READ_NS]:
+        raise ValueError(f"{name}: read times differ from READ_NS")
+    return [dict(row, response=np.array(row["response"])) for row in record["cycles"]]
 
 
 # TRIP POINT
@@ -30,6 +41,26 @@ def test_bracketing_cycles_give_the_trip_in_either_order(trip):
 def test_cycles_that_decide_alike_fail():
     with pytest.raises(block_figures.FiguresError, match="alike"):
         block_figures.trip_point(cycle(-0.0025, -0.005, 30.0), cycle(-0.002, -0.005, 30.0))
+
+
+def test_recorded_cycles_that_decide_alike_fail():
+    # ss_hot sample 6, comparator 1, the deck before reset and bracketing: both cycles high,
+    # 0.46 mV apart, where the old fallback read -19.25 mV
+    first, second = recorded("alike_ss_hot_6.json")
+    assert first["decision"] == second["decision"]
+    with pytest.raises(block_figures.FiguresError, match="alike"):
+        block_figures.trip_point(first, second)
+
+
+def test_recorded_bracket_gives_its_trip():
+    # the same comparator after reset and six settled cycles: 4.5 mV below its tap decides low,
+    # on its tap high, and the secant reads -3.79 mV
+    rows = recorded("bracket_ss_hot_6.json")
+    low, high = block_figures.bracket(rows)
+    trip, _, bounded = block_figures.trip_point(low, high)
+    assert low["latch"] - low["gate"] < trip < high["latch"] - high["gate"]
+    assert not bounded
+    assert trip == pytest.approx(-0.00379, abs=2e-5)
 
 
 def test_secant_extrapolated_beyond_twice_its_span_fails():
