@@ -330,7 +330,7 @@ def quantizer_control(vdd, saves):
         lines += [f"let estimate = cycle_excess[{m}] - cycle_response[{m}] / slope",
                   *clamped("estimate", f"cycle_excess[{m}]"),
                   f"let target = estimate + (1 - 2 * cycle_decision[{m}]) * (push + fraction * abs(cycle_excess[{m}] - estimate))",
-                  f"let cycle_x[{m + 8}] = (cycle_gate[{m}] + target - intercept) / gain",
+                  f"let cycle_x[{m + 8}] = cycle_x[{m}] + (target - cycle_excess[{m}]) / gain",
                   f"echo \"place {m + 8} comparator {k} target $&target\""]
     lines += [f"let count = {LEAD_IN + 16}"] + control_sources(saves) + ["resume", ""]
 
@@ -347,8 +347,9 @@ def quantizer_control(vdd, saves):
     lines += ["* PASS A: STATE 1"]
     for k in range(8):
         m = LEAD_IN + 16 + k
+        reference = LEAD_IN + 8 + (k + 1) % 8
         lines += [f"let target = trip0[{k}]",
-                  f"let cycle_x[{m}] = (gate0[{(k + 1) % 8}] + target - intercept) / gain",
+                  f"let cycle_x[{m}] = cycle_x[{reference}] + (gate0[{(k + 1) % 8}] + target - cycle_latch[{reference}]) / gain",
                   f"echo \"place {m} comparator {k} target $&target\""]
     lines += [f"let count = {LEAD_IN + 24}"] + control_sources(saves) + ["resume", ""]
 
@@ -360,7 +361,7 @@ def quantizer_control(vdd, saves):
         lines += [f"let estimate = cycle_excess[{m}] - cycle_response[{m}] / slope0[{k}]",
                   *clamped("estimate", f"cycle_excess[{m}]"),
                   f"let target = estimate + (1 - 2 * cycle_decision[{m}]) * (push + fraction * abs(cycle_excess[{m}] - estimate))",
-                  f"let cycle_x[{m + 8}] = (gate1[{k}] + target - intercept) / gain",
+                  f"let cycle_x[{m + 8}] = cycle_x[{m}] + (gate1[{k}] + target - cycle_latch[{m}]) / gain",
                   f"echo \"place {m + 8} comparator {k} target $&target\""]
     lines += [f"let count = {STATIC_CYCLES}"] + control_sources(saves) + ["resume", ""]
 
@@ -416,10 +417,9 @@ def quantizer_control(vdd, saves):
         "          else",
         "            let target = " + larger("estimate", "below[reading]") + " + stride",
         "          end",
-        "          let held_gate = gate0[k] * (held eq 0) + gate1[k] * (held eq 1)",
         "          let cycle_comparator[count] = k",
         "          let cycle_state[count] = held",
-        "          let cycle_x[count] = (held_gate + target - intercept) / gain",
+        "          let cycle_x[count] = cycle_x[one] + (target - cycle_excess[one]) / gain",
         "          echo \"place $&count comparator $&k state $&held target $&target\"",
         "          let count = count + 1",
         "          let added = 1",
@@ -544,6 +544,21 @@ def trip_point(first, second):
     return min(max(trip, below), above), READ_NS[j], bounded
 
 
+def threshold_position(low, high, trip, gate):
+    """x at the trip, from the bracket's own inputs, at the comparator's settled gate difference.
+
+    The summer is not quite linear at the slow corners (at ss_cold its latch input at x = -0.7 V
+    sits 1.4 mV off the line through x = -0.3 V), so x is taken between the two cycles rather
+    than through the fitted gain."""
+    below = low["latch"] - low["gate"]
+    above = high["latch"] - high["gate"]
+    if not abs(high["x"] - low["x"]) > 1e-7:
+        raise FiguresError("quantizer: the bracket's two cycles share one input")
+    x = low["x"] + (high["x"] - low["x"]) * (trip - below) / (above - below)
+    slope = (high["latch"] - low["latch"]) / (high["x"] - low["x"])
+    return x + (gate - (low["gate"] + high["gate"]) / 2) / slope
+
+
 def bracket(rows):
     """The two cycles of one comparator in one state that decide apart with the least span."""
     lows = [row for row in rows if not row["decision"]]
@@ -646,12 +661,13 @@ def quantizer_figures(folder, header, netlist, vdd):
         for k in range(8):
             cycles = [row for row in rows[LEAD_IN:] if row["state"] == state and row["comparator"] == k]
             try:
-                trip, _, edge = trip_point(*bracket(cycles))
+                low, high = bracket(cycles)
+                trip, _, edge = trip_point(low, high)
             except FiguresError as error:
                 raise FiguresError(f"{error} (comparator {k}, rotation state {state})")
             bounded += edge
             trips[(state, k)] = trip
-            positions[(state, k)] = (gates[k] + trip - summer["intercept"]) / summer["gain"]
+            positions[(state, k)] = threshold_position(low, high, trip, gates[k])
     parts = split_thresholds(positions)
     move = next(m for m in range(LEAD_IN + 1, len(rows)) if rows[m]["state"] != rows[m - 1]["state"])
     residual = rotation_residual(rows[move - 1]["gates"], rows[move]["gates"],

@@ -95,6 +95,16 @@ def test_bracket_takes_the_tightest_pair_in_any_order():
         assert high["latch"] == 0.0009
 
 
+def test_threshold_position_between_the_bracket_inputs():
+    # latch = 0.127 x + 0.002 near x = -0.3, gate -38.4 mV, trip -1 mV: x = -0.3254
+    low = {"x": -0.33, "latch": 0.127 * -0.33 + 0.002, "gate": -0.0384}
+    high = {"x": -0.32, "latch": 0.127 * -0.32 + 0.002, "gate": -0.0384}
+    x = block_figures.threshold_position(low, high, -0.001, -0.0384)
+    assert x == pytest.approx((-0.0384 - 0.001 - 0.002) / 0.127)
+    moved = block_figures.threshold_position(low, high, -0.001, -0.0384 + 0.000127)
+    assert moved == pytest.approx(x + 0.001)
+
+
 def test_bracket_with_one_side_only_fails():
     with pytest.raises(block_figures.FiguresError):
         block_figures.bracket([cycle(e, 0.01, 30.0) for e in (-0.002, 0.001)])
