@@ -68,10 +68,12 @@ settle-plot: deps layout
 	$(PYTHON) analysis/plot_settle.py $(SETTLE_WAVEFORM) doc/settle_tt.png "settle, tt, extracted DAC array"
 
 # REPLAY RECORD
-# tests/cases/replay_tt.txt and .json, the states and block figures that the replay tests read, from
-# the record that `make modulator` leaves
-replay-record:
-	$(PYTHON) analysis/replay.py $(RECORD) $(dir $(RECORD))figures.json tests/cases/replay_tt
+# tests/cases/replay_tt.txt and .json for the replay tests: the states of the record that `make
+# modulator` leaves, and the model bench's block figures at tt with nominal devices, the record's
+# corner and devices
+replay-record: deps model layout
+	$(SIGNOFF) sim signoff/shimra.toml model --corner tt --samples 0 -j 1
+	$(PYTHON) analysis/replay.py $(RECORD) $(FIGURES) tests/cases/replay_tt
 
 # LONG MODEL RECORDS
 # Outside CI: the model bench at tt with nominal devices, then spectra, SNDR against level, DWA

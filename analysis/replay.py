@@ -3,7 +3,8 @@
 
 usage: replay.py RECORD FIGURES OUT   writes the states of RECORD (modulator.txt, tt) at the
                                      sampling instants to OUT.txt, one row a cycle (x, code, v1,
-                                     v2), and the run's block figures FIGURES to OUT.json
+                                     v2), and the block figures FIGURES of the same corner to
+                                     OUT.json
 
 Each cycle starts from the circuit's own v1 and v2, takes its sampled input and its code, and the
 model predicts v1 and v2 one cycle later. The residuals against the circuit and the share of
@@ -106,7 +107,7 @@ def main():
     try:
         write(states(read_record(record), 1.8), f"{out}.txt", "the modulator record at tt (make replay-record)")
         blocks = json.loads(Path(figures_path).read_text())
-        blocks["written_by"] = "analysis/replay.py from the block figures of the modulator run at tt (make replay-record)"
+        blocks["written_by"] = "analysis/replay.py from the model bench's block figures at tt, nominal devices (make replay-record)"
         Path(f"{out}.json").write_text(json.dumps(blocks, indent=1) + "\n")
     except (RecordError, OSError, ValueError) as error:
         print(f"replay: {error}", file=sys.stderr)

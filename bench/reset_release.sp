@@ -1,7 +1,9 @@
 * Shimra integrators at reset release, input at mid-scale
 .param lowpower=0
 .param clock_period={25n + 75n * lowpower}
-.param reset_delay=0 amplitude=0 dither=0 cycles=3
+* The readings fall at the first clk_out fall after release, about 1.7 clock periods in; the run
+* stops 1.3 periods later.
+.param reset_delay=0 amplitude=0 dither=0 cycles=1.5
 .include bench/whole.inc
 
 .control

@@ -201,3 +201,74 @@ with only the specification, the locked rows and the revised plan worked cases t
      - medium
      - The test expects c1 x 0.8: 0.64 V with c1 = 0.8, now 0.533 V with c1 = 2/3 (R13).
      - Project row ``settle_step`` (0.52 to 0.55 V).
+
+Review of the circuit over corners
+----------------------------------
+
+The landed design was read block by block, and its figures were checked by runs outside the
+project: a clean-clone CI run, the model against an ideal loop and held-out spectrum cases, the
+logic benches with bugs planted by hand, the quantizer at the crossed corner, and a profile of one
+whole-circuit run. The rows below are the findings on the figures and the model (V1 to V5). The
+circuit findings V6, V7 and V12, the logic benches' V8 to V11 and the CI time of V13 are not
+built yet; their fixes come with the quantizer, strobe and bootstrap work and with the logic
+benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The worst comparator offset (7.34 mV), fast-mode SNDR (57.9 dB) and model dither swings
+       came from the figures deck reading comparators while the ladder taps recovered from
+       reset, and from a trip extrapolated 17 mV past a 0.46 mV secant.
+     - high
+     - Figures and quantizer decks start in reset and read only after six settled cycles; a trip
+       is taken only between opposite decisions, with cycles added until they bracket; a secant
+       extrapolated beyond twice its span fails.
+     - ``analysis/tests/test_block_figures.py``: cycles that decide alike fail, on a synthetic
+       pair and on the recorded ss_hot sample 6 cycles (``tests/cases/quantizer``); a bracket
+       gives its known trip; an extrapolation past twice the span fails. Every model row rerun
+       (run ci3).
+   * - V2
+     - SFDR cannot show DWA: with the kit's combined MIM models the unit spread is about 0.06%,
+       so the DAC harmonics already sit near -85 dBc under thermometer selection.
+     - medium
+     - DWA is judged on H2 and H3 in dBc with DWA on and off, each power-averaged over four
+       noise seeds on a tone at a tenth of the band, and on a sweep of unit sigma up to the
+       older MIM model's 0.36%.
+     - Model bench figures ``h2_fast_dbc``, ``h3_fast_dbc``, ``h2_thermometer_dbc``,
+       ``h3_thermometer_dbc`` (run ci3); ``make records`` writes ``doc/sfdr_sigma.png``.
+       ``analysis/tests/test_spectrum.py`` recovers known harmonics, folded ones too.
+   * - V3
+     - The locked agreement row cannot tell the model from an ideal loop: both read 0.195% on the
+       tt record.
+     - high
+     - The modulator bench replays the circuit's own codes, inputs and states through the
+       model's equations one cycle at a time (a replay input of ``model/shimra_model.sv``).
+     - Project rows ``replay_v1``, ``replay_v2`` and ``replay_outside`` at every corner;
+       ``analysis/tests/test_replay.py`` on the committed tt record: measured parameters pass,
+       C_int1 one unit large, a1 20% low, a2 50% high and the ideal loop fail.
+   * - V4
+     - The model referred OTA noise with the noise gain (364 uV at x against the 147 uV that
+       the integrator keeps at tt) and left out flicker noise.
+     - medium
+     - OTA noise is kept as stored charge; the in-band flicker excess from ``.noise`` enters as
+       an unshaped input term.
+     - ``analysis/tests/test_model.py``: the loop with noise alone against the kT/C-plus-OTA
+       estimate, both modes; model rows rerun (run ci3).
+   * - V5
+     - The model attached every measured threshold error to a comparator, so errors that stay
+       with a threshold were shaped by the rotation; coefficients came from capacitance ratios.
+     - medium
+     - Each threshold is read in two rotation states and the trips are split into a part that
+       follows the comparator, a part that stays with the threshold and the tap scale; the
+       rotation residual is measured at speed; c1 and c2 come from transfers of the integrators,
+       the summer's weights from a transient fit.
+     - ``analysis/tests/test_block_figures.py`` (parts of known errors, residual of a known
+       move, summer fit of known weights); ``analysis/tests/test_loop_figures.py`` (known gains,
+       a swapped sign fails); the replay rows of V3.

@@ -180,20 +180,79 @@ Model and its benches
   secant. Such a trip is now extrapolated from that cycle's response and the median slope of the
   other comparators, and it must still agree with that cycle's decision. On the comparators whose
   secant holds, the extrapolation differs from it by up to 1.55 mV, so the fallback is coarse; it
-  served in 2 of 33 runs.
+  served in 2 of 33 runs. The fallback is gone since trips are taken only between opposite
+  decisions (below).
 - **OTA decks of the block figures stopped at their first time point or hung.** A 1 F and 1 GH
   noise circuit in the transient deck, and linear E-sources in the level shifts, stopped the
   transient ("timestep too small"); operating points at reltol 1e-6 failed or took 10 minutes. The
   slew deck is now separate, only the output-range deck uses E-sources, and the range is a DC
-  sweep at reltol 1e-4 (within 0.2% of the AC method).
+  sweep at reltol 1e-4 (within 0.2% of the AC method). That sweep was later replaced (next entry
+  but one).
 - **Comparator offsets in place took two cycles either side of each tap at first, 8.6 mV apart at
   the latch.** The latch's response bends over that span and left about 0.5 mV of error. A second
   pass places each comparator within about 2 mV of its trip.
-- **Comparator 1 of ss_hot sample 6 read -19.3 mV with the 40-unit summer (-5.2 mV before; not
-  fixed).** Both its cycles fell on the same side of the trip, 0.46 mV apart at the latch, and
-  their responses differ too little for the secant: the trip lies below -2.1 mV, and the figure is
-  an extrapolation. It sets that sample's offset at 7.34 mV rms and its model SNDR at 57.9 dB,
-  both pessimistic. A third cycle beyond the second would bound it.
+- **Comparator 1 of ss_hot sample 6 read -19.3 mV with the 40-unit summer (-5.2 mV before;
+  design review V1).** The figures deck started with rst_n high and read comparators 0 to 2 while
+  the ladder taps still recovered from reset, and both cycles of comparator 1 fell on the same
+  side of the trip, so the figure was a secant extrapolated 17 mV past its 0.46 mV span. It set
+  that sample's offset at 7.34 mV rms and its model SNDR at 57.9 dB. The deck now starts in reset,
+  leaves six cycles unread, takes a trip only between two opposite decisions (adding cycles until
+  they bracket) and fails on a secant extrapolated beyond twice its span: -3.79 mV, and 2.59 mV
+  rms for the sample (schematic, block figures alone).
+- **Moving v1 in the reading cycles moved the trip by 4.5 mV at the latch per 0.1 V (model, tt).**
+  The summing node still follows its sources when the strobe's kickback arrives. The reading
+  cycles keep v1 and v2 at zero, and the summer's weights come from a fit of the latch input just
+  before the strobe over lead-in cycles that move v1, v2 and the dither. Referred to the
+  decisions instead, the weights read about 3.35 and 1.10 against 3.00 and 1.00; the replay of the
+  tt record gives 5.1% of codes outside the model's interval with either set (4.7 to 6.2% for
+  weights between them), so the latch fit stays.
+- **Six comparators were left without a bracket at ss_cold (model, first cut of the deck).** Each
+  cycle was placed from one gain and intercept of the summer, but at x = -0.7 V the latch input
+  lies 1.4 mV off the line through x = -0.3 V. Each cycle is now placed from the previous cycle of
+  the same comparator.
+- **``delete all`` before the first transient also dropped the save list, so every node was
+  saved (634 MB).** The save is repeated after each ``delete all``.
+- **The first lead-in cycles left the summer's fit singular.** v1, v2 and the dither moved
+  together over three cycles. The lead-in moves them apart now, and the fit's test catches a
+  singular set.
+- **The quantizer bench read rotation_error 6.2 mV instead of 0.02 mV at tt with the gates read
+  0.1 ns before the strobe.** The sampling switches are already turning off then, and the gates
+  read 0.45% wide. The bench keeps reading them at 24.9 ns.
+- **The slew deck stopped with OTA1 still moving (model, ss_cold).** Its runs had been cut to
+  40 ns in fast mode and 70 ns in low power, enough at tt; at ss_cold OTA1 still moved 2.9 mV in
+  the last 5 ns of 40 and 0.85 mV of 60. They now run 100 and 150 ns, and the deck fails where an
+  output still moves by more than its settled share.
+
+- **Output range read 9 mV low, and its deck took 13 to 20 of the OTA decks' 25 CPU seconds
+  (model, tt).** The secant gains over 0.1 V DC steps were placed at each step's middle on a
+  steeply falling gain, and every DC point fell back to gmin stepping. The OTA deck now bisects
+  the small-signal gain at 10 Hz in five steps: 0.902 V at tt, within 0.03 mV of a 5 mV grid.
+  ``option noopiter`` skips the plain Newton attempt that always failed there (5049 to 3333
+  iterations, same figures).
+- **The first integrator-gain deck took 41 CPU seconds (model, tt).** ``tran 0.1n`` made 0.1 ns
+  the largest step. A 2 ns step leaves truncation control to place the points (1145 of them), and
+  c1 and c2 moved by under 5e-5.
+- **An integrator-gain deck passed every check with c1 0.2% high (0.6790, model, tt).** It ran
+  one revision's template with another revision's script, so the DAC selection moved 2.5 ns into
+  phase 2. The deck now saves the selection, and the readings fail where it moves inside a
+  phase 2 or x moves late in a phase 1.
+- **ngspice's control language read ``$low{$k}`` as the variable ``low``.** The bisection keeps
+  one set of variables for each OTA.
+- **H2 and H3 read noise on the SFDR tone (model, tt sample 1).** At a fifth of the band H3 falls
+  at 0.6 of it, where the shaped noise in its lobe is about -92 dBc over 2^18 points: DWA read
+  -92 dBc and thermometer selection -91. The harmonics are now taken on a tone at a tenth of the
+  band, where the floor is about -101 dBc.
+- **The model's DWA pointer left reset at 4, the logic's at 0.** A replay of a circuit record
+  would have started on the wrong units. The model now resets it to 0, and the replay takes the
+  pointer.
+- **The model runner spent half its time on text (model, tt).** Numbers went through text files
+  both ways. Reals now pass as raw bits, the output is hex, and most runs write codes alone: the
+  model bench's records take 12 to 13 CPU seconds against 17 to 18.
+- **OTA noise was referred with the noise gain (design review V4).** The model added
+  noise1 (1 + C_s/C_int1) to v1 each cycle, 364 uV at x at tt, where the integrator keeps the
+  charge C_s v_n, 147 uV. Low-power SNDR read 71.7 dB where 74.1 dB is due. The model now keeps
+  the noise as stored charge, and a test runs the loop with noise alone against the kT/C-plus-OTA
+  estimate.
 
 Benches
 -------

@@ -30,16 +30,17 @@ set wr_vecnames
 foreach mode 0 1
   if $mode eq 0
     set name = fast
-    set stop = 40
+    set stop = 100
     alter vlowpower dc=0
   else
     set name = lowpower
-    set stop = 70
+    set stop = 150
     alter vlowpower dc=$&supply
   end
   * SLEW
   * 20% to 70% of the differential output's move, which the OTA covers slewing. Each mode runs
-  * until its output is within 0.1 mV of its final value at tt (25 ns fast, 55 ns low power).
+  * until its output has settled at ss_cold, where OTA1 in fast mode still moved 2.9 mV in the
+  * last 5 ns of 40 and 0.85 mV of 60 (0.07 mV of 100); 25 ns fast and 55 ns low power suffice at tt.
   tran 100p {$stop}n 0 100p
   foreach k 1 3
     let moved = v(s{$k}p) - v(s{$k}n)
