@@ -24,7 +24,7 @@ import block_figures  # noqa: E402
 import model_run  # noqa: E402
 import replay  # noqa: E402
 from decimation import RecordError, sinc2, STEP, FULL_SCALE  # noqa: E402
-from modulator_post import LEAD_IN, MEASURED, figures, read_record, falling_edges, read_codes  # noqa: E402
+from modulator_post import LEAD_IN, MEASURED, figures, read_codes, read_record, sampling_edges  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|cannot open|failed to load",
@@ -84,12 +84,9 @@ def agreement(record, vdd, model_codes):
 
 def sampled(record, vdd):
     """Codes and inputs at the clk_out falling edges after reset, as err_pct reads them."""
-    time = record["time"]
     threshold = vdd / 2
-    released = time[np.nonzero(record["rst_n"] > threshold)[0][0]]
-    edges = falling_edges(time, record["clk_out"], threshold)
-    edges = edges[edges > released][:LEAD_IN + MEASURED + 1]
-    return {"inputs": np.interp(edges, time, record["input"]), "codes": read_codes(record, edges, threshold)}
+    edges, _ = sampling_edges(record, threshold, LEAD_IN + MEASURED + 1)
+    return {"inputs": np.interp(edges, record["time"], record["input"]), "codes": read_codes(record, edges, threshold)}
 
 
 def main():

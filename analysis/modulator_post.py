@@ -83,18 +83,23 @@ def dac_slips(record, threshold, released):
     return slips
 
 
-def figures(record, vdd):
+def sampling_edges(record, threshold, needed):
+    """The first needed falling clk_out edges after rst_n rises, and the release time."""
     time = record["time"]
-    threshold = vdd / 2
     released = np.nonzero(record["rst_n"] > threshold)[0]
     if len(released) == 0:
         raise RecordError("rst_n never rises")
     edges = falling_edges(time, record["clk_out"], threshold)
     edges = edges[edges > time[released[0]]]
-    needed = LEAD_IN + MEASURED + 1
     if len(edges) < needed:
         raise RecordError(f"{len(edges)} clk_out cycles after reset, {needed} needed: the record is truncated")
-    edges = edges[:needed]
+    return edges[:needed], time[released[0]]
+
+
+def figures(record, vdd):
+    time = record["time"]
+    threshold = vdd / 2
+    edges, released = sampling_edges(record, threshold, LEAD_IN + MEASURED + 1)
     inputs = np.interp(edges, time, record["input"])
     codes = read_codes(record, edges, threshold)
     window = (time >= edges[LEAD_IN]) & (time <= edges[-1])
@@ -102,7 +107,7 @@ def figures(record, vdd):
         "err_pct": error_pct(codes, inputs, LEAD_IN, MEASURED),
         "swing1_v": float(np.max(np.abs(record["v1"][window]))),
         "swing2_v": float(np.max(np.abs(record["v2"][window]))),
-        "dac_slips": dac_slips(record, threshold, time[released[0]]),
+        "dac_slips": dac_slips(record, threshold, released),
         "cycles": len(edges),
     }
 

@@ -20,7 +20,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_run  # noqa: E402
 from decimation import RecordError  # noqa: E402
-from modulator_post import LEAD_IN, MEASURED, falling_edges, read_codes, read_record  # noqa: E402
+from modulator_post import LEAD_IN, MEASURED, read_codes, read_record, sampling_edges  # noqa: E402
 
 COLUMNS = ("x", "code", "v1", "v2")
 # v1 and v2 are held in phase 1. Read them 2 ns before clk_out falls: p1 falls ahead of clk_out, and
@@ -32,15 +32,7 @@ def states(record, vdd):
     """x[n], code[n] (the decision on x[n]), v1[n] and v2[n] at the sampling instants after reset."""
     time = record["time"]
     threshold = vdd / 2
-    released = np.nonzero(record["rst_n"] > threshold)[0]
-    if len(released) == 0:
-        raise RecordError("rst_n never rises")
-    edges = falling_edges(time, record["clk_out"], threshold)
-    edges = edges[edges > time[released[0]]]
-    needed = LEAD_IN + MEASURED + 2
-    if len(edges) < needed:
-        raise RecordError(f"{len(edges)} clk_out cycles after reset, {needed} needed: the record is truncated")
-    edges = edges[:needed]
+    edges, _ = sampling_edges(record, threshold, LEAD_IN + MEASURED + 2)
     # the code read in cycle n + 1 answers the input sampled in cycle n
     codes = read_codes(record, edges, threshold)
     return {
