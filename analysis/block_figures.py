@@ -544,7 +544,7 @@ def trip_point(first, second):
     if outside > 2 * span:
         raise FiguresError(f"quantizer: secant extrapolated {outside * 1e3:.3f} mV beyond a "
                            f"{span * 1e3:.3f} mV bracket")
-    bounded = outside > 0
+    bounded = bool(outside > 0)
     return min(max(trip, below), above), READ_NS[j], bounded
 
 
@@ -918,7 +918,7 @@ def measure(folder, header, netlist):
     check(figures)
     figures["cpu_s"] = {"ota": cpu_ota, "capacitors": cpu_cap, "quantizer": quantizer["cpu"]}
     loop_figures.add_integrator_gains(figures, folder, header, netlist)
-    figures["offsets_bounded"] = quantizer["bounded"]
+    figures["offsets_bounded"] = int(quantizer["bounded"])
     # largest misfit of the sixteen trips to comparator plus threshold parts: a comparator whose
     # trip also scales with the gate difference it holds shows here
     figures["split_misfit_v"] = parts["closure_v"]

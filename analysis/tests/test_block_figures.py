@@ -78,6 +78,8 @@ def test_secant_just_outside_its_bracket_takes_the_nearer_end():
     trip, _, bounded = block_figures.trip_point(below, above)
     assert bounded
     assert trip == pytest.approx(-0.0008)
+    # figures.json takes the count of such trips
+    assert json.dumps({"offsets_bounded": 0 + bounded}) == '{"offsets_bounded": 1}'
 
 
 def test_cycle_without_decision_fails():
