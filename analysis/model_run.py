@@ -24,6 +24,9 @@ FLICKER_CORNER = 0.1
 GAPS = 2e-9
 
 
+RESIDUAL_NOISE = 1e-3
+
+
 class ModelError(RuntimeError):
     pass
 
@@ -96,7 +99,8 @@ def parameters(figures, mode="fast", dwa=True, dither=False, rotate=True, errors
         values = [float(value) for value in values]
         if not (figures["c1"] > 0 and figures["c2"] > 0 and figures["tap_scale"] > 0):
             raise ModelError("c1, c2 and tap_scale must be positive")
-        if not 0 <= figures["rotation_residual"] < 1:
+        # a settled move reads a few ppm either side of zero (ff_hot, run ci3)
+        if not -RESIDUAL_NOISE <= figures["rotation_residual"] < 1:
             raise ModelError(f"rotation_residual {figures['rotation_residual']!r} is not a share of the move")
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise ModelError(f"block figures incomplete: {error!r}") from error

@@ -147,6 +147,13 @@ def test_figure_out_of_range_fails(tmp_path, key, value):
         model_run.run(figures, np.zeros(16), tmp_path)
 
 
+def test_rotation_residual_read_just_under_zero_runs(tmp_path):
+    # -3.8e-6, as the block figures read a settled move at tt sample 2 (run ci3)
+    figures = model_run.ideal()
+    figures["rotation_residual"] = -3.8e-6
+    assert len(model_run.run(figures, np.zeros(16), tmp_path)["codes"]) == 16
+
+
 def test_incomplete_figures_fail(tmp_path):
     figures = model_run.ideal()
     del figures["ota2"]
