@@ -27,10 +27,10 @@ Figure                         Fast mode      Low power    Limit       From
 =============================  =============  ===========  ==========  ===============
 Sampling rate                  20 MHz         5 MHz
 OSR, band                      16, 625 kHz    32, 78 kHz
-SNDR, worst corner and sample  57.9 dB        70.3 dB      56 / 68 dB  model
-SFDR, DWA on, worst            79.4 dB        91.2 dB      74 dB       model
+SNDR, worst corner and sample  59.2 dB        72.9 dB      56 / 68 dB  model
+SFDR, DWA on, worst            80.0 dB        91.6 dB      74 dB       model
 SNDR, ideal loop               61.2 dB        76.2 dB                  model
-Peak SNDR, tt, near -1 dBFS    65.0 dB        76.1 dB                  model
+Peak SNDR, tt, -1.5 dBFS       65.6 dB        78.8 dB                  model
 Decimated error against input  0.17 to 0.21%  0.154% (tt)  1%          transistors
 Supply current, tt             1.357 mA       0.355 mA     3.2 / 1 mA  transistors
 Settling of v1 to 0.1%, worst  14.8 ns                     20 ns       extracted array
@@ -86,6 +86,11 @@ The table holds every row of the specification and of the project, with the wors
 corner over both modes, every mismatch sample and every bench parameter. Model rows take eight
 fixed-seed mismatch samples at each corner. A stretch row gates nothing.
 
+In run ci3 the model rows (``sndr_fast``, ``sndr_lowpower``, ``sfdr_fast``, the model's dither
+swings and ``comparator_offset``) read "not measured", because eight of their 32 runs stopped
+(see `Runs`_). Their worst figures over all 32 samples, with those eight taken from their own
+block figures through the mended model, are in the performance table above and in the README.
+
 .. include:: results.rst
 
 Supply current
@@ -138,26 +143,37 @@ Model
 
 ``model/shimra_model.sv`` is a real-number model of the loop, one sampling cycle per clock. At
 each corner and mismatch sample the model bench first simulates the blocks
-(``analysis/block_figures.py``) and takes from them:
+(``analysis/block_figures.py``, ``analysis/loop_figures.py``) and takes from them:
 
 - each OTA's DC gain, loop-gain unity frequency in its phase-2 configuration with its load,
   slew rate and output range, in both modes (the load is the schematic's kit capacitors and
   switches, as in the ``loop`` bench, not the extracted array);
-- each comparator's offset in place, with the summer, the ladder and the rotation matrix;
-- the summer's gain and weights and the dither step;
+- c1 and c2 from three transfers of both integrators with the extracted array, the DAC drivers
+  and the phase generator, so that finite gain, parasitics and settling are in them;
+- the summer's gain, weights and dither step from a fit of the latch input before the strobe;
+- each comparator's trip in place, with the summer, the ladder and the rotation matrix, read
+  after reset and six settled cycles and only between two opposite decisions, in two rotation
+  states. The sixteen trips are split into a part that follows the comparator (which the model
+  rotates), a part that stays with the threshold and the tap scale (which it holds), and the
+  rotation move's settling residual, measured at speed;
 - the sixteen unit capacitances of the extracted array with the sample's mismatch, and C_int1,
   C_s2 and C_int2;
-- kT/C noise of the sampling network, and each OTA's input-referred noise from ``.noise``.
+- kT/C noise of the sampling network, each OTA's white input-referred noise from ``.noise`` and
+  its in-band flicker excess, integrated from the ``.noise`` spectrum up to each mode's band edge.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so both noise
-figures are estimates: kT/C from the capacitors, 4kT/C_s at x, and OTA noise as the white density
-times the loop's noise bandwidth.
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise
+figure is an estimate. kT/C comes from the capacitors (4kT/C_s at x). OTA noise is kept as the
+charge that the integrator stores, v_n C_s/C_int a cycle, and the flicker excess enters at x as
+an unshaped input term.
 
-The model then runs 2^18 cycles in Verilator (about 1.2 s; Icarus took 31 s for the same record
-and gives the same codes) and ``analysis/spectrum.py`` takes SNDR and SFDR with a Blackman-Harris
-window on a coherent tone. The ideal loop, with every error off, is printed beside it.
+The model then runs 2^18 cycles in Verilator (0.6 to 0.8 s) and ``analysis/spectrum.py`` takes
+SNDR and SFDR with a Blackman-Harris window on a coherent tone. The ideal loop, with every error
+off, is printed beside it. DWA is judged on H2 and H3 in dBc with DWA on and off, each
+power-averaged over four noise seeds on a -6 dBFS tone at a tenth of the band: at a fifth of the
+band H3 falls at 0.6 of it, where the shaped noise in its lobe is about -92 dBc.
 
-Block figures at tt with nominal devices (run records, below):
+Block figures at tt with nominal devices (run records, below; the same as the committed
+``tests/cases/replay_tt.json``):
 
 =========================================  ===========  ===========  ===========  ===========
 Figure                                     OTA1 fast    OTA1 low     OTA2 fast    OTA2 low
@@ -166,18 +182,25 @@ Figure                                     OTA1 fast    OTA1 low     OTA2 fast  
 DC gain (dB)                               65.4         66.6         65.4         66.6
 loop-gain unity frequency, phase 2 (MHz)   82.7         28.8         66.4         23.6
 slew rate (V/us)                           141          41           102          35
-output range, gain halved (V, diff.)       0.89         0.99         0.89         0.98
+output range, gain halved (V, diff.)       0.90         0.99         0.90         0.99
 input noise, white (nV/rtHz)               13.0         18.9         18.4         26.7
 input noise in the loop bandwidth (uV)     148          127          187          162
+in-band flicker excess (uV rms)            13           12           18           18
 =========================================  ===========  ===========  ===========  ===========
 
-- Summer gain from x to the latch 0.1274, weights 1 : 3.000 : 1.000, dither at most 24.8 mV
+- c1 0.6777 and c2 1.4971 from the integrators' transfers, against 0.6809 and 1.5000 from the
+  capacitance ratios.
+- Summer gain from x to the latch 0.1274, weights 1 : 3.001 : 1.000, dither at most 24.8 mV
   referred to x.
+- Tap scale 1.0095, threshold errors -0.52 to 0.66 mV referred to x, rotation residual 1.3e-5.
 - DAC units 127.48 to 127.49 fF as extracted, C_int1 1498 fF, C_s2 374 fF, C_int2 250 fF.
-- Comparator offsets in place at nominal, -0.47 to 0.48 mV at the latch; with mismatch, 1.78
-  to 7.34 mV rms over the eight comparators of a sample (32 samples, run ci).
-- kT/C noise 127.5 uV rms at x per sample; the ladder makes 9.7 nV/rtHz at a tap, so its poly
-  resistors make noise in ``.noise``.
+- Comparator offsets in place at nominal, -0.08 to 0.33 mV at the latch (comparator 4, whose
+  input reads the charge through a 10 ohm probe, the largest).
+- kT/C noise 127.5 uV rms at x per sample; the ladder makes 9.7 nV/rtHz at a tap, 1.00 times
+  4kT R, so its poly resistors make noise in ``.noise``.
+- The block figures took 260 CPU seconds at tt on a loaded machine, 228 of them in the
+  quantizer deck: 38 cycles of 50 ns (six after reset, sixteen readings of two cycles each) at
+  about 5 s a cycle, against the two minutes aimed at.
 
 Agreement with the transistors
 ------------------------------
@@ -185,8 +208,36 @@ Agreement with the transistors
 The ``modulator`` bench runs the whole circuit, then the model at the same corner on the same
 input samples (the input at each recorded clk_out edge). The sinc-squared, decimate-by-16 outputs of
 both are aligned for the output register and compared over the 256 measured cycles. They differ
-by at most 0.195% of full scale at every corner (run ci, limit 0.5%). That is two steps of the
-decimated output, whose levels lie 0.098% apart.
+by 0.195% of full scale at tt and ss_hot and 0.293% at ss_cold and ff_hot (run ci3, limit 0.5%),
+two and three steps of the decimated output, whose levels lie 0.098% apart.
+
+The ideal loop, with every error off, meets that row too: on the tt record it reads the same
+0.195%. The codes of model and circuit agree only for the first few cycles, so the decimated
+difference measures noise, not the model. What ties the model to the transistors is the replay.
+The model's own equations (a replay input of ``model/shimra_model.sv``) take the circuit's
+codes, sampled inputs and integrator states one cycle at a time, and predict v1 and v2 one cycle
+later. The bench prints the rms residuals against the circuit and the share of the circuit's
+codes that fall outside the model's decision interval (project rows ``replay_v1``, ``replay_v2``
+and ``replay_outside`` at every corner):
+
+==========  ==============  ==============  ==============
+Corner      v1 residual     v2 residual     codes outside
+==========  ==============  ==============  ==============
+tt          0.51 mV         2.04 mV         5.1%
+ss_cold     0.46 mV         4.85 mV         5.1%
+ss_hot      0.48 mV         2.41 mV         10.1%
+ff_hot      0.66 mV         0.71 mV         0%
+bound       1.5 mV          8 mV            12.5%
+==========  ==============  ==============  ==============
+
+The figures come from run ci3 (transistors with the extracted array against the model at each
+corner, nominal devices). The share outside is the row with the least margin: at ss_hot the
+circuit's decisions leave the model's interval more often than elsewhere.
+
+On the committed tt record (``tests/cases/replay_tt.txt``, ``make replay-record``) the ideal loop
+reads 1.73 mV on v1 against the 1.5 mV bound, C_int1 one unit large 8.1 mV, C_s2 one unit small
+31 mV on v2, and a1 20% low and a2 50% high put 16% and 18% of the codes outside
+(``analysis/tests/test_replay.py``).
 
 Long records
 ------------
@@ -201,6 +252,14 @@ came, whether good or bad.
 .. image:: spectrum_lowpower.png
 .. image:: sndr_level.png
 .. image:: sfdr_dwa.png
+.. image:: sfdr_sigma.png
+
+SFDR and H3 in fast mode at -6 dBFS against the unit capacitors' sigma (model, tt block figures,
+four seeded draws of both sides' units a point, ``make records``). The kit's combined models give
+the 7.75 um unit about 0.06%, its older MIM model about 0.36%; which of them silicon follows is
+not stated in the kit. With DWA, H3 stays at the shaped-noise floor over the whole range. With
+plain thermometer selection it rises with sigma, and so SFDR falls (figures in the long records'
+table).
 
 Transistor plots
 ----------------
@@ -224,8 +283,8 @@ Not met
 
 These rows stand in ``signoff/pending`` with their reasons.
 
-- **Comparator offset** (project row, at most 1.67 mV): 1.78 to 7.34 mV rms over the eight
-  comparators in place, 32 samples; the 7.34 mV sample rests on one extrapolated trip. Three
+- **Comparator offset** (project row, at most 1.67 mV): 1.19 to 5.13 mV rms over the eight
+  comparators in place, 32 samples, read after reset between opposite decisions (run ci3). Three
   attempts are recorded in ``doc/failures.rst``. The rotation turns the offsets into shaped
   noise, and the model's SNDR and SFDR rows hold with them.
 - **Swing of v1 with dither on, transistors** (ss_hot, two samples, at most 0.3 V): 0.304 and
@@ -233,11 +292,13 @@ These rows stand in ``signoff/pending`` with their reasons.
   c1 = 2/3 and c2 = 1.5 (design review R13) v2 with dither reads 0.236 and 0.296 V and the
   model's swings 0.292 V at worst; three attempts on v1 are recorded in ``doc/failures.rst``.
 - **Shift of err_pct with rst_n one clock later** (project goal, at most 0.05%): 0.057%
-  (0.129% against 0.186% at tt, both within the 1% rows). One run's err_pct moves by up to
+  (0.129% against 0.186% at tt, both within the 1% rows, runs ci and ci3). One run's err_pct moves by up to
   0.08% with the simulator's step alone, so the goal sits inside the figure's repeatability.
 - **Stretch rows**, which gate nothing: the DWA gain over plain thermometer selection is
-  -2.2 to +2.0 dB against 10 dB. With 127 fF units the thermometer DAC's harmonics are already near
-  -80 dBc. Low-power SNDR is 70.3 dB at worst against the 72 dB stretch.
+  -2.1 to +3.9 dB against 10 dB. With the kit's combined MIM models the unit spread is about
+  0.06%, so the thermometer DAC's harmonics are already near -83 dBc at worst (H3) and SFDR is set
+  by noise at the band edge; the long records show DWA's gain once the units spread 0.3%. The
+  low-power stretch row (72 dB) is met in run ci3: 72.9 dB worst.
 - **Quantizer thresholds at the crossed corner** ss, 1.71 V, -40 C with resistors and capacitors
   low sit 12 to 20% outward (``doc/crossed_corners.rst``). The reference gates' hold network does
   not track the summer's switches there; three attempts are recorded in ``doc/failures.rst``.
@@ -254,7 +315,16 @@ Runs
   every figure of run ci again to the five digits of the results table, except the low-power run
   (err_pct 0.154% against 0.111%, supply current 0.355 mA both) and the start-up cycles (within
   one of run ci's). The results table comes from it.
-- **records**: ``make records`` on the same sources: the model bench at tt with nominal devices,
+- **ci3**: ``.ci/run`` on a clean clone of main (d4cc778, 2026-12-21) with an empty HOME, after
+  the block figures were rebuilt (trips after reset between opposite decisions, errors apart,
+  integrator gains and flicker from their own decks) and the model with them, and the replay
+  added. It failed: eight of its 32 model runs (tt samples 2 and 3, six ff_hot samples) stopped
+  on a rotation residual read a few ppm under zero, which the model then refused (1bba874 mends
+  it). Those eight runs' model figures here come from their own block figures of run ci3, run
+  again through the mended model; the whole run was not repeated. The model rows, the
+  comparator offset, the replay and the agreement come from it; every transistor figure of ci3
+  equals run ci2's, whose circuit it is.
+- **records**: ``make records`` on the sources of 1bba874: the model bench at tt with nominal devices,
   then ``analysis/model_records.py``. It made the block-figure table, the long records and the
   model plots.
 - **work**: ``signoff sim`` runs on the same circuit while it was built (``model`` at every

@@ -209,9 +209,10 @@ The landed design was read block by block, and its figures were checked by runs 
 project: a clean-clone CI run, the model against an ideal loop and held-out spectrum cases, the
 logic benches with bugs planted by hand, the quantizer at the crossed corner, and a profile of one
 whole-circuit run. The rows below are the findings on the figures and the model (V1 to V5). The
-circuit findings V6, V7 and V12, the logic benches' V8 to V11 and the CI time of V13 are not
-built yet; their fixes come with the quantizer, strobe and bootstrap work and with the logic
-benches.
+circuit findings V6, V7 and V12 and the logic benches' V8 to V11 are not built yet; their fixes
+come with the quantizer, strobe and bootstrap work and with the logic benches. V13, the CI time,
+grew with V1 and V5: run ci3 took about 91 minutes on 8 cores, since the block figures now read
+38 quantizer cycles (about 3.5 CPU minutes a corner and sample, against 2.3).
 
 .. list-table::
    :header-rows: 1

@@ -223,6 +223,15 @@ Model and its benches
   the last 5 ns of 40 and 0.85 mV of 60. They now run 100 and 150 ns, and the deck fails where an
   output still moves by more than its settled share.
 
+- **Two tt samples of the model bench stopped while writing figures.json (first try of run
+  ci3).** A trip clamped to its bracket's end was counted as a numpy boolean, so the count of
+  such trips became a numpy integer, which JSON does not take. The count is a plain integer now,
+  and the bracket test writes it as JSON.
+- **Eight model runs of run ci3 stopped on a rotation residual of -3.8e-6 (tt sample 2) and -4e-7
+  (ff_hot samples).** The block figures read a settled rotation move a few ppm either side of
+  zero, and the model took only residuals from zero up. It now takes them from -0.001, and a
+  test runs the model on -3.8e-6. The eight runs' own block figures then gave 59.8 to 60.7 dB
+  SNDR in fast mode (``model_bench.py --figures``); the runs were not repeated in a whole CI run.
 - **Output range read 9 mV low, and its deck took 13 to 20 of the OTA decks' 25 CPU seconds
   (model, tt).** The secant gains over 0.1 V DC steps were placed at each step's middle on a
   steeply falling gain, and every DC point fell back to gmin stepping. The OTA deck now bisects

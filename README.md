@@ -42,28 +42,33 @@ a2 = 1. The ports, levels and phases are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds every row at every corner with the
-run that made it. In short, from run ci2 (`.ci/run` on a clean clone of main at f7f2ca7,
-2026-12-21, with an empty HOME):
+run that made it. In short, from run ci3 (`.ci/run` on a clean clone of main at d4cc778,
+2026-12-21, with an empty HOME). That run failed: eight of its 32 model runs stopped on a rotation
+residual read a few ppm under zero, which the model refused. The model figures below take those
+eight from the run's own block figures, run again through the mended model (1bba874); the whole
+run was not repeated.
 
 | Figure | Limit | Result | From |
 |---|---|---|---|
-| SNDR, fast mode, every corner and sample (`sndr_fast`) | at least 56 dB | 57.9 dB worst (ideal loop 61.2 dB) | model |
-| SNDR, low-power mode (`sndr_lowpower`) | at least 68 dB | 70.3 dB worst (ideal loop 76.2 dB) | model |
-| SFDR, fast mode, DWA on (`sfdr_fast`) | at least 74 dB | 79.4 dB worst | model |
-| model against transistors (`agreement`) | at most 0.5% | 0.195% at every corner | model against transistors, extracted array |
+| SNDR, fast mode, every corner and sample (`sndr_fast`) | at least 56 dB | 59.2 dB worst (ideal loop 61.2 dB) | model |
+| SNDR, low-power mode (`sndr_lowpower`) | at least 68 dB | 72.9 dB worst (ideal loop 76.2 dB) | model |
+| SFDR, fast mode, DWA on (`sfdr_fast`) | at least 74 dB | 80.0 dB worst | model |
+| H3, fast mode, DWA on / thermometer selection | printed | -95.3 / -82.7 dBc worst | model |
+| model against transistors (`agreement`) | at most 0.5% | 0.195% to 0.293% | model against transistors, extracted array |
+| one-step replay of the circuit's states (`replay_v1`, `replay_v2`, `replay_outside`) | 1.5 mV, 8 mV, 12.5% | 0.66 mV, 4.85 mV, 10.1% worst | model against transistors, extracted array |
 | decimated error, fast mode (`function_corners`) | at most 1% | 0.17% to 0.21% | transistors, extracted array |
 | decimated error, low power (`function_lowpower`) | at most 1% | 0.154% at tt | transistors, extracted array |
 | supply current, fast / low power (`idd_fast`, `idd_lowpower`) | 3.2 / 1.0 mA | 1.357 / 0.355 mA at tt | transistors, extracted array |
 | integrator swings (`swing1`, `swing2`) | at most 0.3 V | 0.217 V and 0.184 V worst | transistors, extracted array |
-| integrator swings with dither, model (`swing1_model_dither`, `swing2_model_dither`) | at most 0.3 V | 0.291 V and 0.292 V worst | model |
+| integrator swings with dither, model (`swing1_model_dither`, `swing2_model_dither`) | at most 0.3 V | 0.254 V and 0.239 V worst | model |
 | v1 settling to 0.1% (`settle`) | at most 20 ns | 14.8 ns worst (ss_hot) | extracted array |
 | DWA logic, slow corner (`decision_to_dac`, `slack_slow`, `slack_fast`) | 5 ns, 0, 0 | 4.70 ns, +0.30 ns, +0.21 ns | routed logic |
 | reset test (`reset_unknowns`) | 0 | 0 in 511,840 bit checks | gate-level logic |
-| comparator offset in place (`comparator_offset`) | at most 1.67 mV | **1.78 to 7.34 mV rms, not met** | transistors, schematic |
+| comparator offset in place (`comparator_offset`) | at most 1.67 mV | **1.19 to 5.13 mV rms, not met** | transistors, schematic |
 | v1 swing with dither, transistors (`swing1_dither`) | at most 0.3 V | **0.304 and 0.321 V, not met** (swing2 0.236 and 0.296 V) | transistors, extracted array |
 
 Every row, corner by corner, is in [doc/results.rst](doc/results.rst), made by `make results`
-from the values of run ci2. What is not met stands in `signoff/pending`, with its reason.
+from the values of run ci3. What is not met stands in `signoff/pending`, with its reason.
 
 ![Decimated output against the input, and both integrators, fast mode at tt](doc/modulator_tt.png)
 
@@ -82,28 +87,28 @@ every coupling to the phase lines, the gate lines and the top plates is the same
 
 ## Simulation time
 
-Wall time of one run in run ci2, one thread, with up to seven other runs on the machine:
+Wall time of one run in run ci3, one thread, with up to seven other runs on the machine:
 
 | Bench | Runs | Minutes a run | Time-out |
 |---|---|---|---|
-| `modulator` (whole circuit, then block figures and model) | 4 | 34 to 36 | 120 |
-| `modulator_lp` | 1 | 37 | 180 |
-| `modulator_late`, `modulator_dither` | 1, 2 | 31 to 33 | 120 |
-| `model` (block figures, then six 2^18-cycle records) | 33 | 2.2 to 3.0 | 20 |
-| `startup` | 8 | 5.4 to 6.3 | 60 |
-| `quantizer` | 6 | 5.3 to 6.0 | 30 (signoff's default) |
-| `flow` | 1 | 4.5 | 30 |
-| `reset_release`, low power | 4 | 3.4 to 3.7 | 30 |
+| `modulator` (whole circuit, then block figures, model and replay) | 4 | 42 to 45 | 120 |
+| `modulator_lp` | 1 | 43 | 180 |
+| `modulator_late`, `modulator_dither` | 1, 2 | 40 to 42 | 120 |
+| `model` (block figures, then fourteen 2^18-cycle records) | 33 | 3.2 to 4.9 | 20 |
+| `startup` | 8 | 5.4 to 7.1 | 60 |
+| `quantizer` | 6 | 4.9 to 5.8 | 30 (signoff's default) |
+| `flow` | 1 | 7.0 | 30 |
+| `reset_release`, low power | 4 | 2.6 to 3.4 | 30 |
 
-The whole ci2 run took 82 minutes of wall time on 8 cores (504 CPU minutes), against the 60
-minutes aimed at: 2 to build and test, 70 for the rows and 10 for the planted faults. The rows'
-runs add up to about 485 minutes, so on 8 cores they need at least 61. signoff starts runs in the
-order of the rows, the locked file's first, so the project's three whole-circuit runs can start
-only once the eight start-up runs and the flow are under way, about 29 minutes in. In ci2 the
-two dither runs also waited for the eight `reset_release` runs and started 38 and 40 minutes
-in; the project rows now list them right after `modulator_late`. signoff gives each of the five
-planted faults one core (8 over 5), so the rotation fault runs its two quantizer samples one after
-the other.
+The whole ci3 run took 88 minutes of wall time on 8 cores (about 600 CPU minutes): 2 to build and
+test, 78 for the rows and 9 for the planted faults, against 85 aimed at. The whole-circuit runs
+took 40 to 45 minutes against 31 to 37 in run ci2 on the same circuit, of which the longer block
+figures explain about 1.5 in the `modulator` runs, so part of the rise is the machine. The rest is the block
+figures: their quantizer deck reads 38 cycles of 50 ns (six after reset and sixteen readings of
+two cycles each, in two rotation states) at about 5 CPU seconds a cycle, so a `model` run takes
+3.2 to 4.9 minutes against 2.2 to 3.0 before, and signoff starts the locked rows' whole-circuit
+runs only once the 32 model runs are under way, 17 minutes in (8 in ci2). The project's late and
+dither runs start 37 minutes in and end the rows at 78.
 
 ## Use
 
