@@ -286,6 +286,15 @@ Benches
   whole-circuit runs, and a largest step of a 25th of the clock period, which leaves fast mode at
   1 ns and gives low power 4 ns (ready after 5 and 13 cycles, 29% less CPU).
 
+- **CI took 88 minutes against 85 once the block figures read trips after reset in two rotation
+  states (run ci3; not fixed).** The quantizer deck reads 38 cycles of 50 ns at about 5 CPU
+  seconds a cycle, nearly all at the clock edges, so a model run takes 3.2 to 4.9 minutes against
+  2.2 to 3.0, and the 32 model runs that signoff starts first hold back every whole-circuit run.
+  reltol 2e-3 in that deck took 29% off but moved trips by up to 0.14 mV at the latch, and a
+  100 ps largest step in the switches bench halved it but moved the gaps by 2.5%; both are looser
+  tolerances, and neither is used. reset_release now stops 1.3 clock periods after its reading
+  (the same figures, 29% shorter).
+
 Whole circuit
 -------------
 
