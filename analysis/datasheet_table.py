@@ -19,6 +19,10 @@ EXTRACTED = {"modulator", "modulator_lp", "modulator_late", "modulator_dither", 
              "reset_release", "startup"}
 
 
+# the modulator bench's figures that set the model against the circuit's own record
+COMPARED = {"modulator.agree_pct", "modulator.v1_residual_mv", "modulator.v2_residual_mv", "modulator.outside_pct"}
+
+
 class TableError(ValueError):
     pass
 
@@ -36,6 +40,8 @@ def source(row):
         return "transistors, schematic (the model bench's block figures)"
     if bench == "model":
         return "model"
+    if row["figure"] in COMPARED:
+        return "model against transistors, extracted array"
     if bench in ("dwa_tb", "dwa_reset", "cosim"):
         return "logic"
     if bench == "flow":

@@ -231,8 +231,12 @@ bound       1.5 mV          8 mV            12.5%
 ==========  ==============  ==============  ==============
 
 The figures come from run ci3 (transistors with the extracted array against the model at each
-corner, nominal devices). The share outside is the row with the least margin: at ss_hot the
-circuit's decisions leave the model's interval more often than elsewhere.
+corner, nominal devices). The share outside is the row with the least margin. At ss_hot 26 of
+the 257 measured codes lie outside, by 0.3 to 31 mV referred to x (the interval is 197 mV wide).
+That is the size of the difference between the summer's weights referred to the latch, which the
+model takes (3.00 and 1.00), and those referred to the decisions (about 3.35 and 1.10, block
+figures at tt), times v1 and v2: the summing node still follows its sources when the strobe's
+kickback arrives (``doc/failures.rst``).
 
 On the committed tt record (``tests/cases/replay_tt.txt``, ``make replay-record``) the ideal loop
 reads 1.73 mV on v1 against the 1.5 mV bound, C_int1 one unit large 8.1 mV, C_s2 one unit small
@@ -322,8 +326,9 @@ Runs
   on a rotation residual read a few ppm under zero, which the model then refused (1bba874 mends
   it). Those eight runs' model figures here come from their own block figures of run ci3, run
   again through the mended model; the whole run was not repeated. The model rows, the
-  comparator offset, the replay and the agreement come from it; every transistor figure of ci3
-  equals run ci2's, whose circuit it is.
+  comparator offset, the replay, the agreement and the quantizer bench's figures (now read after
+  reset between opposite decisions) come from it; every other transistor figure of ci3 equals
+  run ci2's, whose circuit it is.
 - **records**: ``make records`` on the sources of 1bba874: the model bench at tt with nominal devices,
   then ``analysis/model_records.py``. It made the block-figure table, the long records and the
   model plots.
