@@ -72,8 +72,16 @@ Process corners      tt, ss and ff, resistors and capacitors high at ss and low 
 References           refp 1.3 V, refn 0.5 V, vcm 0.9 V, through 10 ohm each
 Input source         50 ohm a side in the benches
 Bias                 10 uA
-Reset                rst_n low for at least four clk periods after the supply settles
+Supply ramp          0 to vdd in 1 us; references, vcm and bias present
+Reset                rst_n low through the ramp, at least four clk periods
 ===================  ======================================================
+
+Start-up: the ``startup`` row counts sampling cycles from the end of the supply ramp above, with
+rst_n released as it ends, until the bias and both OTAs' output common modes settle: 10 to 14
+cycles over the corners (run ci3), at most 32. The codes of the first 32 sampling cycles after
+rst_n rises are not valid; discard them, and start the decimator's fill after them. A 10 ns
+supply ramp, with the references and bias following it, was seen to take longer (one run at tt
+outside the project's benches); no bench covers a ramp faster than 1 us.
 
 The signed-off corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and
 ff_hot (1.89 V, 85 C). The crossed corners (sf, fs, and passives against transistors) were run once
@@ -156,8 +164,8 @@ each corner and mismatch sample the model bench first simulates the blocks
   states. The sixteen trips are split into a part that follows the comparator (which the model
   rotates), a part that stays with the threshold and the tap scale (which it holds), and the
   rotation move's settling residual, measured at speed;
-- the sixteen unit capacitances of the extracted array with the sample's mismatch, and C_int1,
-  C_s2 and C_int2;
+- the MIM capacitances of the sixteen extracted units (their bottom-plate couplings are left
+  out) with the sample's mismatch, and C_int1, C_s2 and C_int2;
 - kT/C noise of the sampling network, each OTA's white input-referred noise from ``.noise`` and
   its in-band flicker excess, integrated from the ``.noise`` spectrum up to each mode's band edge.
 
@@ -170,7 +178,8 @@ The model then runs 2^18 cycles in Verilator (0.6 to 0.8 s) and ``analysis/spect
 SNDR and SFDR with a Blackman-Harris window on a coherent tone. The ideal loop, with every error
 off, is printed beside it. DWA is judged on H2 and H3 in dBc with DWA on and off, each
 power-averaged over four noise seeds on a -6 dBFS tone at a tenth of the band: at a fifth of the
-band H3 falls at 0.6 of it, where the shaped noise in its lobe is about -92 dBc.
+band H3 falls at 0.6 of it, where the shaped noise in its lobe is about -92 dBc. The figures
+with DWA off do not hold for the drawn array (see the stretch rows under `Not met`_).
 
 Block figures at tt with nominal devices (run records, below; the same as the committed
 ``tests/cases/replay_tt.json``):
@@ -193,7 +202,8 @@ in-band flicker excess (uV rms)            13           12           18         
 - Summer gain from x to the latch 0.1274, weights 1 : 3.001 : 1.000, dither at most 24.8 mV
   referred to x.
 - Tap scale 1.0095, threshold errors -0.52 to 0.66 mV referred to x, rotation residual 1.3e-5.
-- DAC units 127.48 to 127.49 fF as extracted, C_int1 1498 fF, C_s2 374 fF, C_int2 250 fF.
+- DAC units' MIM capacitances 127.48 to 127.49 fF as extracted, C_int1 1498 fF, C_s2 374 fF,
+  C_int2 250 fF.
 - Comparator offsets in place at nominal, -0.08 to 0.33 mV at the latch (comparator 4, whose
   input reads the charge through a 10 ohm probe, the largest).
 - kT/C noise 127.5 uV rms at x per sample; the ladder makes 9.7 nV/rtHz at a tap, 1.00 times
@@ -248,9 +258,16 @@ Long records
 
 ``make records`` runs the model bench at tt and then ``analysis/model_records.py`` on its block
 figures. These records are longer than CI allows, and their results are recorded here as they
-came, whether good or bad.
+came, whether good or bad. Every figure in them is the model's.
 
 .. include:: model_records.rst
+
+- The rows with plain thermometer selection do not hold for the drawn array (see the stretch
+  rows under `Not met`_).
+- The overload rows do not hold for the circuit. The model's OTA clips at its output range
+  (0.90 V, where its gain has halved) and the circuit's OTAs do not: on transistors both
+  integrators go to the rails and take longer to recover (one whole-circuit run at tt outside
+  the project's benches).
 
 .. image:: spectrum_fast.png
 .. image:: spectrum_lowpower.png
@@ -263,7 +280,7 @@ four seeded draws of both sides' units a point, ``make records``). The kit's com
 the 7.75 um unit about 0.06%, its older MIM model about 0.36%; which of them silicon follows is
 not stated in the kit. With DWA, H3 stays at the shaped-noise floor over the whole range. With
 plain thermometer selection it rises with sigma, and so SFDR falls (figures in the long records'
-table).
+table). The sweep draws random unit mismatch alone.
 
 Transistor plots
 ----------------
@@ -298,11 +315,12 @@ These rows stand in ``signoff/pending`` with their reasons.
 - **Shift of err_pct with rst_n one clock later** (project goal, at most 0.05%): 0.057%
   (0.129% against 0.186% at tt, both within the 1% rows, runs ci and ci3). One run's err_pct moves by up to
   0.08% with the simulator's step alone, so the goal sits inside the figure's repeatability.
-- **Stretch rows**, which gate nothing: the DWA gain over plain thermometer selection is
-  -2.1 to +3.9 dB against 10 dB. With the kit's combined MIM models the unit spread is about
-  0.06%, so the thermometer DAC's harmonics are already near -83 dBc at worst (H3) and SFDR is set
-  by noise at the band edge; the long records show DWA's gain once the units spread 0.3%. The
-  low-power stretch row (72 dB) is met in run ci3: 72.9 dB worst.
+- **Stretch rows**, which gate nothing. The DWA gain over plain thermometer selection (at least
+  10 dB) has no figure that holds for the drawn array. The drawn array's bottom plates couple
+  unequally to the top plates, so units 0, 2, 5, 7 and units 1, 3, 4, 6 differ in weight; the
+  model leaves this out, and thermometer selection on the drawn array was seen to be far less
+  linear than the model's figures (a check outside the project's benches). The low-power stretch
+  row (72 dB) is met in run ci3: 72.9 dB worst.
 - **Quantizer thresholds at the crossed corner** ss, 1.71 V, -40 C with resistors and capacitors
   low sit 12 to 20% outward (``doc/crossed_corners.rst``). The reference gates' hold network does
   not track the summer's switches there; three attempts are recorded in ``doc/failures.rst``.

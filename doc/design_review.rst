@@ -208,11 +208,12 @@ Review of the circuit over corners
 The landed design was read block by block, and its figures were checked by runs outside the
 project: a clean-clone CI run, the model against an ideal loop and held-out spectrum cases, the
 logic benches with bugs planted by hand, the quantizer at the crossed corner, and a profile of one
-whole-circuit run. The rows below are the findings on the figures and the model (V1 to V5). The
-circuit findings V6, V7 and V12 and the logic benches' V8 to V11 are not built yet; their fixes
-come with the quantizer, strobe and bootstrap work and with the logic benches. V13, the CI time,
-grew with V1 and V5: run ci3 took about 91 minutes on 8 cores, since the block figures now read
-38 quantizer cycles (about 3.5 CPU minutes a corner and sample, against 2.3).
+whole-circuit run. The rows below are the findings on the figures and the model (V1 to V5) and on
+the documents (V14). The circuit findings V6, V7 and V12 and the logic benches' V8 to V11 are not
+built yet; their fixes come with the quantizer, strobe and bootstrap work and with the logic
+benches. V13, the CI time, grew with V1 and V5: run ci3 took about 91 minutes on 8 cores, since the
+block figures now read 38 quantizer cycles (about 3.5 CPU minutes a corner and sample, against
+2.3).
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +237,9 @@ grew with V1 and V5: run ci3 took about 91 minutes on 8 cores, since the block f
        gives its known trip; an extrapolation past twice the span fails. Every model row rerun
        (run ci3).
    * - V2
-     - SFDR cannot show DWA: with the kit's combined MIM models the unit spread is about 0.06%,
-       so the DAC harmonics already sit near -85 dBc under thermometer selection.
+     - SFDR cannot show DWA in the model: its units, MIM capacitances alone, spread about 0.06%
+       with the kit's combined models, so its DAC harmonics sit near -85 dBc under thermometer
+       selection.
      - medium
      - DWA is judged on H2 and H3 in dBc with DWA on and off, each power-averaged over four
        noise seeds on a tone at a tenth of the band, and on a sweep of unit sigma up to the
@@ -273,3 +275,10 @@ grew with V1 and V5: run ci3 took about 91 minutes on 8 cores, since the block f
      - ``analysis/tests/test_block_figures.py`` (parts of known errors, residual of a known
        move, summer fit of known weights); ``analysis/tests/test_loop_figures.py`` (known gains,
        a swapped sign fails); the replay rows of V3.
+   * - V14
+     - Documents gave the model's thermometer and overload figures as the circuit's, named one
+       of three bootstrap devices above 1.8 V, and left out the start-up ramp and the invalid
+       codes after reset.
+     - medium
+     - Withdrawn or narrowed.
+     - Documents only.

@@ -40,9 +40,13 @@ Clocks and switches
 - **clk_out rose during the charge transfer.** It came from the divider, which leads the
   non-overlap chain by 1.2 ns, so the DWA pointer could move the reference switches in phase 2.
   clk_out now comes from the p1 driver chain and rises 0.61 to 1.00 ns after p2d is off.
-- **Bootstrap off device above its rating (not fixed).** In the standard bootstrap one off nfet
-  sees 2.03 to 2.21 V drain to source while the gate is boosted. Its gate-drain voltage stays
-  under 1.4 V and it carries only leakage.
+- **Bootstrap devices above their rating (not fixed).** The off nfet xoff_high sees 2.03 to
+  2.21 V drain to source while the gate is boosted; its gate-drain voltage stays under 1.4 V and
+  it carries only leakage. xstart and xrelease are driven above 1.8 V too, at each rise of p1d:
+  xground lets go of the boost capacitor's bottom plate before xinput conducts, while xconnect
+  shares the top plate's charge with the switch gates, so the bottom plate is pulled below ground
+  and forward-biases its junctions, and control follows it through xstart. The switches bench
+  prints the stress of xoff_high, xconnect and the boost capacitor, not of xstart or xrelease.
 
 Logic
 -----

@@ -53,7 +53,7 @@ run was not repeated.
 | SNDR, fast mode, every corner and sample (`sndr_fast`) | at least 56 dB | 59.2 dB worst (ideal loop 61.2 dB) | model |
 | SNDR, low-power mode (`sndr_lowpower`) | at least 68 dB | 72.9 dB worst (ideal loop 76.2 dB) | model |
 | SFDR, fast mode, DWA on (`sfdr_fast`) | at least 74 dB | 80.0 dB worst | model |
-| H3, fast mode, DWA on / thermometer selection | printed | -95.3 / -82.7 dBc worst | model |
+| H3, fast mode, DWA on | printed | -95.3 dBc worst | model |
 | model against transistors (`agreement`) | at most 0.5% | 0.195% to 0.293% | model against transistors, extracted array |
 | one-step replay of the circuit's states (`replay_v1`, `replay_v2`, `replay_outside`) | 1.5 mV, 8 mV, 12.5% | 0.66 mV, 4.85 mV, 10.1% worst | model against transistors, extracted array |
 | decimated error, fast mode (`function_corners`) | at most 1% | 0.17% to 0.21% | transistors, extracted array |
