@@ -20,7 +20,7 @@ BOLTZMANN = 1.380649e-23
 # The latch difference of a comparator a few hundred ps after the strobe is proportional to its
 # overdrive, so two cycles on either side of a trip replace a bisection of many. One transient
 # from reset, stopped after each pass so that the control section can place the next.
-# Lead-in: six cycles after reset, read by no comparator, since the ladder taps recover from
+# Warm-up: six cycles after reset, read by no comparator, since the ladder taps recover from
 # reset with a time constant of about 45 ns. They move v1, v2 and the dither for the summer's fit
 # and put comparator 0 twice near its tap for the placement slope.
 # Rotation state 0: pass 1 puts comparator k on its gate difference, pass 2 at the trip estimated
@@ -52,19 +52,19 @@ SPICEINIT = spice_init()
 
 CLAMP_V = 0.025
 NOMINAL_GAIN = 0.127
-LEAD_IN = 6
+WARM_UP = 6
 STATES = (0, 1)
-# lead-in cycles: x, v1, v2, dither. The first four move v1, v2 and the dither for the summer's
+# warm-up cycles: x, v1, v2, dither. The first four move v1, v2 and the dither for the summer's
 # fit, the last two put comparator 0 about 5 mV below and 2 mV above its tap, x alone, for the
 # placement's gain and slope.
-LEAD_IN_CYCLES = [(-0.7, 0.0, 0.0, 0), (0.4, 0.1, 0.0, 1), (0.1, -0.1, 0.2, 0), (0.2, 0.0, -0.2, 1),
+WARM_UP_CYCLES = [(-0.7, 0.0, 0.0, 0), (0.4, 0.1, 0.0, 1), (0.1, -0.1, 0.2, 0), (0.2, 0.0, -0.2, 1),
                   (-0.7 - 0.005 / NOMINAL_GAIN, 0.0, 0.0, 0), (-0.7 + 0.002 / NOMINAL_GAIN, 0.0, 0.0, 0)]
 PUSH_V = 0.3e-3
 PUSH_FRACTION = 0.3
 EXTRA_ROUNDS = 2
-STATIC_CYCLES = LEAD_IN + 4 * 8
+STATIC_CYCLES = WARM_UP + 4 * 8
 MAX_CYCLES = STATIC_CYCLES + EXTRA_ROUNDS * 17
-# Placement reads each latch at the time comparator 0's larger lead-in response reaches PLACE_V;
+# Placement reads each latch at the time comparator 0's larger warm-up response reaches PLACE_V;
 # the final fit takes the latest read time at which both of a comparator's responses are within
 # LINEAR_V, from READ_NS.
 PLACE_V = 0.1
@@ -169,7 +169,7 @@ def static_schedule():
     """Comparator, state, x, v1, v2 and dither of the cycles placed before the run.
 
     x of the reading cycles is a placeholder that the control section replaces."""
-    rows = [(0, 0, x, v1, v2, dither) for x, v1, v2, dither in LEAD_IN_CYCLES]
+    rows = [(0, 0, x, v1, v2, dither) for x, v1, v2, dither in WARM_UP_CYCLES]
     for k in range(8):
         rows.append((k, 0, ideal_threshold(k), 0.0, 0.0, 0))
     for k in range(8):
@@ -303,15 +303,15 @@ def quantizer_control(vdd, saves):
         lines.append(f"let cycle_{name} = vector({MAX_CYCLES}) * 0")
     lines += ["let gate0 = vector(8) * 0", "let gate1 = vector(8) * 0",
               "let trip0 = vector(8) * 0", "let slope0 = vector(8) * 0",
-              f"let count = {LEAD_IN}", "let measured = 0", "let wait = 1n", ""]
+              f"let count = {WARM_UP}", "let measured = 0", "let wait = 1n", ""]
     lines += control_sources(saves)
     lines += [f"tran 50n {CYCLE_NS * MAX_CYCLES + 5:g}n", ""]
 
-    # lead-in: placement gain and weights, read time and slope from comparator 0
-    lines += ["* LEAD-IN", "let latched0 = v(xcomparator0.latchb) - v(xcomparator0.latcha)",
+    # warm-up: placement gain and weights, read time and slope from comparator 0
+    lines += ["* WARM-UP", "let latched0 = v(xcomparator0.latchb) - v(xcomparator0.latcha)",
               "let magnitude = abs(latched0)",
-              f"meas tran edge4 when v(strobe)={vdd / 2:g} rise={LEAD_IN - 1}",
-              f"meas tran edge5 when v(strobe)={vdd / 2:g} rise={LEAD_IN}",
+              f"meas tran edge4 when v(strobe)={vdd / 2:g} rise={WARM_UP - 1}",
+              f"meas tran edge5 when v(strobe)={vdd / 2:g} rise={WARM_UP}",
               f"meas tran cross4 when magnitude={PLACE_V:g} rise=1 from=$&edge4",
               f"meas tran cross5 when magnitude={PLACE_V:g} rise=1 from=$&edge5",
               "let wait4 = cross4 - edge4", "let wait5 = cross5 - edge5",
@@ -320,28 +320,28 @@ def quantizer_control(vdd, saves):
     lines += ["let gain = (cycle_latch[5] - cycle_latch[4]) / (cycle_x[5] - cycle_x[4])",
               "let intercept = cycle_latch[5] - gain * cycle_x[5]",
               "let slope = abs((cycle_response[5] - cycle_response[4]) / (cycle_excess[5] - cycle_excess[4]))",
-              "echo \"lead-in gain $&gain intercept $&intercept slope $&slope wait $&wait\""]
-    lines += control_gates("gate0", LEAD_IN - 1, vdd)
+              "echo \"warm-up gain $&gain intercept $&intercept slope $&slope wait $&wait\""]
+    lines += control_gates("gate0", WARM_UP - 1, vdd)
     lines += ["* PASS 1: EACH COMPARATOR ON ITS GATE DIFFERENCE"]
     for k in range(8):
-        lines.append(f"let cycle_x[{LEAD_IN + k}] = (gate0[{k}] - intercept) / gain")
-    lines += [f"let count = {LEAD_IN + 8}"] + control_sources(saves) + ["resume", ""]
+        lines.append(f"let cycle_x[{WARM_UP + k}] = (gate0[{k}] - intercept) / gain")
+    lines += [f"let count = {WARM_UP + 8}"] + control_sources(saves) + ["resume", ""]
 
     # pass 2 across the trip estimated from pass 1
     lines += control_measure(vdd) + ["* PASS 2: ACROSS THE ESTIMATED TRIP"]
     for k in range(8):
-        m = LEAD_IN + k
+        m = WARM_UP + k
         lines += [f"let estimate = cycle_excess[{m}] - cycle_response[{m}] / slope",
                   *clamped("estimate", f"cycle_excess[{m}]"),
                   f"let target = estimate + (1 - 2 * cycle_decision[{m}]) * (push + fraction * abs(cycle_excess[{m}] - estimate))",
                   f"let cycle_x[{m + 8}] = cycle_x[{m}] + (target - cycle_excess[{m}]) / gain",
                   f"echo \"place {m + 8} comparator {k} target $&target\""]
-    lines += [f"let count = {LEAD_IN + 16}"] + control_sources(saves) + ["resume", ""]
+    lines += [f"let count = {WARM_UP + 16}"] + control_sources(saves) + ["resume", ""]
 
     # state 1 pass A at the trip of state 0, on the gate that comparator k + 1 had there
     lines += control_measure(vdd) + ["* TRIPS OF STATE 0"]
     for k in range(8):
-        first, second = LEAD_IN + k, LEAD_IN + 8 + k
+        first, second = WARM_UP + k, WARM_UP + 8 + k
         lines += [f"let slope0[{k}] = (cycle_response[{second}] - cycle_response[{first}]) / (cycle_excess[{second}] - cycle_excess[{first}] + 1e-9)",
                   f"if slope0[{k}] le 0", f"  let slope0[{k}] = slope", "end",
                   f"let estimate = cycle_excess[{second}] - cycle_response[{second}] / slope0[{k}]",
@@ -350,18 +350,18 @@ def quantizer_control(vdd, saves):
                   f"let gate0[{k}] = cycle_gate[{second}]"]
     lines += ["* PASS A: STATE 1"]
     for k in range(8):
-        m = LEAD_IN + 16 + k
-        reference = LEAD_IN + 8 + (k + 1) % 8
+        m = WARM_UP + 16 + k
+        reference = WARM_UP + 8 + (k + 1) % 8
         lines += [f"let target = trip0[{k}]",
                   f"let cycle_x[{m}] = cycle_x[{reference}] + (gate0[{(k + 1) % 8}] + target - cycle_latch[{reference}]) / gain",
                   f"echo \"place {m} comparator {k} target $&target\""]
-    lines += [f"let count = {LEAD_IN + 24}"] + control_sources(saves) + ["resume", ""]
+    lines += [f"let count = {WARM_UP + 24}"] + control_sources(saves) + ["resume", ""]
 
     # state 1 pass B across the trip estimated from pass A through the comparator's own slope
-    lines += control_measure(vdd) + control_gates("gate1", LEAD_IN + 23, vdd)
+    lines += control_measure(vdd) + control_gates("gate1", WARM_UP + 23, vdd)
     lines += ["* PASS B: ACROSS THE ESTIMATED TRIP"]
     for k in range(8):
-        m = LEAD_IN + 16 + k
+        m = WARM_UP + 16 + k
         lines += [f"let estimate = cycle_excess[{m}] - cycle_response[{m}] / slope0[{k}]",
                   *clamped("estimate", f"cycle_excess[{m}]"),
                   f"let target = estimate + (1 - 2 * cycle_decision[{m}]) * (push + fraction * abs(cycle_excess[{m}] - estimate))",
@@ -375,7 +375,7 @@ def quantizer_control(vdd, saves):
         "  let seen_low = vector(16) * 0", "  let seen_high = vector(16) * 0",
         "  let below = 0 * vector(16) - 1", "  let above = 0 * vector(16) + 1",
         "  let last = 0 * vector(16) - 1", "  let previous = 0 * vector(16) - 1",
-        f"  let m = {LEAD_IN}", "  while m lt count",
+        f"  let m = {WARM_UP}", "  while m lt count",
         "    let reading = 8 * cycle_state[m] + cycle_comparator[m]",
         "    if cycle_decision[m]",
         "      let seen_high[reading] = 1",
@@ -643,7 +643,7 @@ def rotation_residual(before, moved, settled):
 
 def settled_gates(rows, state):
     """Median gate differences of the cycles of one state two or more cycles after a move."""
-    chosen = [rows[m]["gates"] for m in range(LEAD_IN, len(rows))
+    chosen = [rows[m]["gates"] for m in range(WARM_UP, len(rows))
               if rows[m]["state"] == state and rows[m - 1]["state"] == state
               and rows[m - 2]["state"] == state]
     if len(chosen) < 4:
@@ -663,7 +663,7 @@ def quantizer_figures(folder, header, netlist, vdd):
     for state in STATES:
         gates = settled_gates(rows, state)
         for k in range(8):
-            cycles = [row for row in rows[LEAD_IN:] if row["state"] == state and row["comparator"] == k]
+            cycles = [row for row in rows[WARM_UP:] if row["state"] == state and row["comparator"] == k]
             try:
                 low, high = bracket(cycles)
                 trip, _, edge = trip_point(low, high)
@@ -673,7 +673,7 @@ def quantizer_figures(folder, header, netlist, vdd):
             trips[(state, k)] = trip
             positions[(state, k)] = threshold_position(low, high, trip, gates[k])
     parts = split_thresholds(positions)
-    move = next(m for m in range(LEAD_IN + 1, len(rows)) if rows[m]["state"] != rows[m - 1]["state"])
+    move = next(m for m in range(WARM_UP + 1, len(rows)) if rows[m]["state"] != rows[m - 1]["state"])
     residual = rotation_residual(rows[move - 1]["gates"], rows[move]["gates"],
                                  settled_gates(rows, rows[move]["state"]))
     return {"summer": summer, "parts": parts, "trips": trips, "residual": residual,

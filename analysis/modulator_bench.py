@@ -24,7 +24,7 @@ import block_figures  # noqa: E402
 import model_run  # noqa: E402
 import replay  # noqa: E402
 from decimation import RecordError, sinc2, STEP, FULL_SCALE  # noqa: E402
-from modulator_post import LEAD_IN, MEASURED, figures, read_codes, read_record, sampling_edges  # noqa: E402
+from modulator_post import WARM_UP, MEASURED, figures, read_codes, read_record, sampling_edges  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|cannot open|failed to load",
@@ -75,8 +75,8 @@ def simulate(deck, folder, header, netlist):
 
 def agreement(record, vdd, model_codes):
     """agree_pct: model codes (model_codes[k] answers inputs[k]) against the circuit's (codes[k + 1])."""
-    levels_circuit = (record["codes"][LEAD_IN + 1:LEAD_IN + MEASURED + 1] - 4) * STEP
-    levels_model = (model_codes[LEAD_IN:LEAD_IN + MEASURED] - 4) * STEP
+    levels_circuit = (record["codes"][WARM_UP + 1:WARM_UP + MEASURED + 1] - 4) * STEP
+    levels_model = (model_codes[WARM_UP:WARM_UP + MEASURED] - 4) * STEP
     if len(levels_circuit) != MEASURED or len(levels_model) != MEASURED:
         raise RecordError("the records are shorter than the measured cycles")
     return 100 * float(np.max(np.abs(sinc2(levels_model) - sinc2(levels_circuit)))) / FULL_SCALE
@@ -85,7 +85,7 @@ def agreement(record, vdd, model_codes):
 def sampled(record, vdd):
     """Codes and inputs at the clk_out falling edges after reset, as err_pct reads them."""
     threshold = vdd / 2
-    edges, _ = sampling_edges(record, threshold, LEAD_IN + MEASURED + 1)
+    edges, _ = sampling_edges(record, threshold, WARM_UP + MEASURED + 1)
     return {"inputs": np.interp(edges, record["time"], record["input"]), "codes": read_codes(record, edges, threshold)}
 
 

@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from decimation import RecordError, error_pct  # noqa: E402
 
-LEAD_IN = 32
+WARM_UP = 32
 MEASURED = 256
 UNITS = 8
 COLUMNS = (["time", "clk_out", "rst_n", "code0", "code1", "code2", "code3", "input", "v1", "v2", "p2d"]
@@ -99,12 +99,12 @@ def sampling_edges(record, threshold, needed):
 def figures(record, vdd):
     time = record["time"]
     threshold = vdd / 2
-    edges, released = sampling_edges(record, threshold, LEAD_IN + MEASURED + 1)
+    edges, released = sampling_edges(record, threshold, WARM_UP + MEASURED + 1)
     inputs = np.interp(edges, time, record["input"])
     codes = read_codes(record, edges, threshold)
-    window = (time >= edges[LEAD_IN]) & (time <= edges[-1])
+    window = (time >= edges[WARM_UP]) & (time <= edges[-1])
     return {
-        "err_pct": error_pct(codes, inputs, LEAD_IN, MEASURED),
+        "err_pct": error_pct(codes, inputs, WARM_UP, MEASURED),
         "swing1_v": float(np.max(np.abs(record["v1"][window]))),
         "swing2_v": float(np.max(np.abs(record["v2"][window]))),
         "dac_slips": dac_slips(record, threshold, released),

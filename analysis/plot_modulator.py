@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from decimation import RATIO, STEP, sinc2  # noqa: E402
-from modulator_post import LEAD_IN, MEASURED, falling_edges, read_record  # noqa: E402
+from modulator_post import WARM_UP, MEASURED, falling_edges, read_record  # noqa: E402
 
 
 def main():
@@ -24,12 +24,12 @@ def main():
     time = record["time"]
     released = time[np.nonzero(record["rst_n"] > 0.9)[0][0]]
     edges = falling_edges(time, record["clk_out"], 0.9)
-    edges = edges[edges > released][:LEAD_IN + MEASURED + 1]
+    edges = edges[edges > released][:WARM_UP + MEASURED + 1]
     codes = sum(weight * (np.interp(edges, time, record[f"code{bit}"]) > 0.9)
                 for bit, weight in enumerate([1, 2, 4, 8]))
     inputs = np.interp(edges, time, record["input"])
-    levels = (codes[LEAD_IN + 1:] - 4) * STEP
-    reference = inputs[LEAD_IN:LEAD_IN + MEASURED]
+    levels = (codes[WARM_UP + 1:] - 4) * STEP
+    reference = inputs[WARM_UP:WARM_UP + MEASURED]
     decimated_time = np.arange(len(sinc2(levels))) * RATIO
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=False)
@@ -43,7 +43,7 @@ def main():
     top.legend(loc="upper right", fontsize=8)
     top.grid(alpha=0.3)
 
-    window = (time >= edges[LEAD_IN]) & (time <= edges[-1])
+    window = (time >= edges[WARM_UP]) & (time <= edges[-1])
     bottom.plot(1e6 * time[window], record["v1"][window], linewidth=0.5, label="v1")
     bottom.plot(1e6 * time[window], record["v2"][window], linewidth=0.5, label="v2")
     for limit in (-0.3, 0.3):

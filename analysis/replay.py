@@ -20,7 +20,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_run  # noqa: E402
 from decimation import RecordError  # noqa: E402
-from modulator_post import LEAD_IN, MEASURED, read_codes, read_record, sampling_edges  # noqa: E402
+from modulator_post import WARM_UP, MEASURED, read_codes, read_record, sampling_edges  # noqa: E402
 
 COLUMNS = ("x", "code", "v1", "v2")
 # v1 and v2 are held in phase 1. Read them 2 ns before clk_out falls: p1 falls ahead of clk_out, and
@@ -32,7 +32,7 @@ def states(record, vdd):
     """x[n], code[n] (the decision on x[n]), v1[n] and v2[n] at the sampling instants after reset."""
     time = record["time"]
     threshold = vdd / 2
-    edges, _ = sampling_edges(record, threshold, LEAD_IN + MEASURED + 2)
+    edges, _ = sampling_edges(record, threshold, WARM_UP + MEASURED + 2)
     # the code read in cycle n + 1 answers the input sampled in cycle n
     codes = read_codes(record, edges, threshold)
     return {
@@ -45,8 +45,8 @@ def states(record, vdd):
 
 def check_states(states_):
     lengths = {len(np.asarray(states_.get(name, []))) for name in COLUMNS}
-    if len(lengths) != 1 or lengths.pop() < LEAD_IN + MEASURED + 1:
-        raise RecordError(f"states need {' '.join(COLUMNS)} of equal length, at least {LEAD_IN + MEASURED + 1} cycles")
+    if len(lengths) != 1 or lengths.pop() < WARM_UP + MEASURED + 1:
+        raise RecordError(f"states need {' '.join(COLUMNS)} of equal length, at least {WARM_UP + MEASURED + 1} cycles")
     for name in COLUMNS:
         if not np.all(np.isfinite(states_[name])):
             raise RecordError(f"states: {name} holds a value that is not a number")
@@ -61,7 +61,7 @@ def figures(blocks, states_, folder, mode="fast"):
     try:
         # from the first cycle after reset, so that the DWA pointer follows the codes from zero
         predicted = model_run.replay(blocks, states_, folder, mode=mode)
-        window = slice(LEAD_IN, LEAD_IN + MEASURED + 1)
+        window = slice(WARM_UP, WARM_UP + MEASURED + 1)
         return model_run.replay_figures({name: np.asarray(states_[name])[window] for name in COLUMNS},
                                         {name: values[window] for name, values in predicted.items()})
     except model_run.ModelError as error:

@@ -3,7 +3,7 @@
 
 usage: reset_study.py FIGURES [--shifts N] [--seeds N]
 
-Runs the model of the fast-mode whole-circuit record (32 lead-in and 256 measured cycles, the same
+Runs the model of the fast-mode whole-circuit record (32 warm-up and 256 measured cycles, the same
 -6 dBFS sine) with the sine moved by whole clock periods against the first sample, as rst_n
 released one clock later moves it, and prints how err_pct spreads and how far two records one
 clock apart differ.
@@ -19,18 +19,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_run  # noqa: E402
 from decimation import error_pct  # noqa: E402
-from modulator_post import LEAD_IN, MEASURED  # noqa: E402
+from modulator_post import WARM_UP, MEASURED  # noqa: E402
 
 AMPLITUDE = 0.4
 CLOCKS_PER_SINE = 2 * MEASURED
 
 
 def record_error(figures, shift, seed, folder):
-    cycles = np.arange(LEAD_IN + MEASURED + 1)
+    cycles = np.arange(WARM_UP + MEASURED + 1)
     inputs = AMPLITUDE * np.sin(2 * np.pi * (2 * cycles + shift) / CLOCKS_PER_SINE)
     codes = model_run.run(figures, inputs, folder, mode="fast", seed=seed)["codes"]
     # model codes answer their own cycle; err_pct reads the circuit's one cycle later
-    return error_pct(np.concatenate([[4], codes[:-1]]), inputs, LEAD_IN, MEASURED)
+    return error_pct(np.concatenate([[4], codes[:-1]]), inputs, WARM_UP, MEASURED)
 
 
 def main():

@@ -1,4 +1,4 @@
-* 32 lead-in and 256 measured cycles, one sine period over the measured ones
+* 32 warm-up and 256 measured cycles, one sine period over the measured ones
 .param cycles=291
 * Loosen reltol for these runs alone: at tt, 2e-3 read err_pct 0.227% and 1.356 mA against 0.263%
 * and 1.356 mA at the default, in 22% less CPU time. Block benches keep the default.

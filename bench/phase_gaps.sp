@@ -156,12 +156,12 @@ let phase2_from = first_edge + 3.5*tclk
 let phase2_to = first_edge + 4*tclk
 meas tran strobe_phase2_max max v(strobe) from=$&phase2_from to=$&phase2_to > /dev/null
 let strobe_delay_ns = (strobe_rise - clock_fall_at)*1e9
-let strobe_lead_ns = (p1_end - strobe_fall)*1e9
-let clk_out_lead_ns = (p1_begin - clk_out_rise)*1e9
+let strobe_advance_ns = (p1_end - strobe_fall)*1e9
+let clk_out_advance_ns = (p1_begin - clk_out_rise)*1e9
 echo "strobe_delay_ns = $&strobe_delay_ns"
-echo "strobe_lead_ns = $&strobe_lead_ns"
+echo "strobe_advance_ns = $&strobe_advance_ns"
 echo "strobe_phase2_max_v = $&strobe_phase2_max"
-echo "clk_out_lead_ns = $&clk_out_lead_ns"
+echo "clk_out_advance_ns = $&clk_out_advance_ns"
 
 * SUPPLY
 let average_from = first_edge + 2*tclk

@@ -13,7 +13,7 @@ vx x 0 pwl(0 0)
 * next. Cycle m strobes at 25 + 50m ns; its decisions are read 3 ns after the strobe rises.
 * A comparator decides against the difference of its two reference gates as they are cut from the
 * matrix at the strobe, so its threshold moves with that difference divided by the summer's gain.
-* Lead-in: six cycles that no comparator's figure reads, since the ladder taps recover from reset
+* Warm-up: six cycles that no comparator's figure reads, since the ladder taps recover from reset
 *   with a time constant of about 45 ns (at the first strobes 64, 21 and 6.7 mV low at the input);
 *   the last two put comparator 0 5 mV below and 2 mV above its tap at the latch, for the slope of
 *   its latch response (latchb - latcha, read when the larger reaches 0.1 V).
@@ -24,7 +24,7 @@ vx x 0 pwl(0 0)
 *   threshold and counts as 1 V. Every cycle also records the gate differences and the summing
 *   nodes 0.1 ns before the strobe rises, where the trip is read, and at 24.9 + 50m ns, for each
 *   comparator's gate difference alone and for the summer's gain. The reference gates' sampling
-*   switches already turn off on the strobe's leading edge: gate differences read 0.1 ns before
+*   switches already turn off as the strobe starts to rise: gate differences read 0.1 ns before
 *   its midpoint are 0.45% wider than at 24.9 ns (tt).
 * Rotating: 32 cycles at speed in a fixed-seed random order of states, each state four times,
 *   the first in state 0 (the alone passes end in state 0). Comparator k in state r holds threshold
@@ -34,7 +34,7 @@ vx x 0 pwl(0 0)
 *   plus or minus 20 mV in turn; a wrong decision is a miss.
 setplot const
 set rndseed=1
-let lead = 6
+let warm = 6
 let most = 90
 let rotating_tests = 32
 let margin = 0.02
@@ -70,7 +70,7 @@ let misses = 0
 let measured = 0
 let wait = 1n
 
-* LEAD-IN AND PASS 1
+* WARM-UP AND PASS 1
 let cycle_x[0] = ideal[0]
 let cycle_x[1] = ideal[0]
 let cycle_x[2] = ideal[0]
@@ -79,11 +79,11 @@ let cycle_x[4] = ideal[0] - 0.005 / 0.127
 let cycle_x[5] = ideal[0] + 0.002 / 0.127
 let k = 0
 while k lt 8
-  let cycle_x[lead + k] = ideal[k]
-  let cycle_comparator[lead + k] = k
+  let cycle_x[warm + k] = ideal[k]
+  let cycle_comparator[warm + k] = k
   let k = k + 1
 end
-let count = lead + 8
+let count = warm + 8
 let stage = 0
 let extra_round = 0
 let open = 1
@@ -147,9 +147,9 @@ while running gt 0
       let latched$line = v(xcomparator{$line}.latchb) - v(xcomparator{$line}.latcha)
     end
     if stage eq 0
-      let rise = lead - 1
+      let rise = warm - 1
       meas tran edge4 when v(strobe)=$&half rise=$&rise
-      let rise = lead
+      let rise = warm
       meas tran edge5 when v(strobe)=$&half rise=$&rise
       let magnitude = abs(latched0)
       meas tran cross4 when magnitude=$&place_v rise=1 from=$&edge4
@@ -178,7 +178,7 @@ while running gt 0
       let cycle_excess[m] = latch - gate
       let cycle_response[m] = response
       let cycle_decision[m] = level gt half
-      if m ge lead
+      if m ge warm
         let strobe_time = 24.9n + 50n * m
         meas tran summed find latchdiff at=$&strobe_time
         let cycle_summed[m] = summed
@@ -199,7 +199,7 @@ while running gt 0
     let gain_placed = (cycle_latch[5] - cycle_latch[4]) / (cycle_x[5] - cycle_x[4])
     let k = 0
     while k lt 8
-      let m = lead + k
+      let m = warm + k
       let estimate = cycle_excess[m] - cycle_response[m] / slope
       let offset = estimate - cycle_excess[m]
       let offset = (offset + clamp - abs(offset - clamp)) / 2
@@ -210,7 +210,7 @@ while running gt 0
       let cycle_comparator[m + 8] = k
       let k = k + 1
     end
-    let count = lead + 16
+    let count = warm + 16
     let stage = 1
   else
     if stage eq 1
@@ -223,7 +223,7 @@ while running gt 0
       let high_cycle = 0 * vector(8)
       let last = 0 * vector(8)
       let previous = 0 * vector(8)
-      let m = lead
+      let m = warm
       while m lt count
         let k = cycle_comparator[m]
         if cycle_decision[m]
@@ -296,13 +296,13 @@ while running gt 0
           let k = k + 1
         end
         let gate_alone = gate_alone / gate_count
-        * summer gain, least squares over every cycle after the lead-in
-        let fit_x = 0 * vector(count - lead)
-        let fit_y = 0 * vector(count - lead)
-        let m = lead
+        * summer gain, least squares over every cycle after the warm-up
+        let fit_x = 0 * vector(count - warm)
+        let fit_y = 0 * vector(count - warm)
+        let m = warm
         while m lt count
-          let fit_x[m - lead] = cycle_x[m]
-          let fit_y[m - lead] = cycle_summed[m]
+          let fit_x[m - warm] = cycle_x[m]
+          let fit_y[m - warm] = cycle_summed[m]
           let m = m + 1
         end
         let gain = (mean(fit_x * fit_y) - mean(fit_x) * mean(fit_y)) / (mean(fit_x * fit_x) - mean(fit_x) ^ 2)

@@ -37,7 +37,7 @@ Clocks and switches
 - **Phase gap 0.13 ns (phase_gaps, tt).** The non-overlap feedback sensed only p1d (p2d), so a
   complement that lags one inverter was still on. The feedback now waits for both p1d low and
   p1db high, then two L 0.6 um inverters: 0.51 ns at tt, 0.42 ns at ff_hot.
-- **clk_out rose during the charge transfer.** It came from the divider, which leads the
+- **clk_out rose during the charge transfer.** It came from the divider, which runs ahead of the
   non-overlap chain by 1.2 ns, so the DWA pointer could move the reference switches in phase 2.
   clk_out now comes from the p1 driver chain and rises 0.61 to 1.00 ns after p2d is off.
 - **Bootstrap devices above their rating (not fixed).** The off nfet xoff_high sees 2.03 to
@@ -111,8 +111,8 @@ Quantizer
   only the sampling pfet conducts there (about 50 kohm). 6 um matrix switches leave 5%
   (10.3 mV at the latch, thr_error 0.104 V at ss_cold); 20 um left 7.5 mV. The rest is in the
   comparator's sampling switch.
-- **The first comparator read 60 mV high with one lead-in cycle (quantizer, ss_cold).** It was
-  still settling from reset. The bench now runs two lead-in cycles.
+- **The first comparator read 60 mV high with one warm-up cycle (quantizer, ss_cold).** It was
+  still settling from reset. The bench now runs two warm-up cycles.
 - **comparator_offset read an input capacitance of -11 fF.** The charge window was moved but
   its start voltage was still read at the old time. Both now use 63 ns: 84 fF.
 
@@ -124,7 +124,7 @@ DAC array layout
 - **step_v 0.668 V at tt on the extracted array, over 0.66 V.** The met4 top plate covered the
   whole capm, and its fringe onto the bottom plate's met3 rim added 5.55 fF between the plates
   of each unit (4.4% over the model). met4 and via3 now stay 2 um inside capm with a 0.5 um
-  lead: 2.3 to 2.65 fF, step_v 0.651 V.
+  strap: 2.3 to 2.65 fF, step_v 0.651 V.
 - **75 and 95 fF on gatep and gaten inside the array against 30 fF estimated for the whole
   line.** The tracks were 0.22 um apart and gaten ran beside the control tracks. Double pitch
   around both, each boosted line between static ones, and gate tracks ending above the last
@@ -206,7 +206,7 @@ Model and its benches
 - **Moving v1 in the reading cycles moved the trip by 4.5 mV at the latch per 0.1 V (model, tt).**
   The summing node still follows its sources when the strobe's kickback arrives. The reading
   cycles keep v1 and v2 at zero, and the summer's weights come from a fit of the latch input just
-  before the strobe over lead-in cycles that move v1, v2 and the dither. Referred to the
+  before the strobe over warm-up cycles that move v1, v2 and the dither. Referred to the
   decisions instead, the weights read about 3.35 and 1.10 against 3.00 and 1.00; the replay of the
   tt record gives 5.1% of codes outside the model's interval with either set (4.7 to 6.2% for
   weights between them), so the latch fit stays.
@@ -216,8 +216,8 @@ Model and its benches
   the same comparator.
 - **``delete all`` before the first transient also dropped the save list, so every node was
   saved (634 MB).** The save is repeated after each ``delete all``.
-- **The first lead-in cycles left the summer's fit singular.** v1, v2 and the dither moved
-  together over three cycles. The lead-in moves them apart now, and the fit's test catches a
+- **The first warm-up cycles left the summer's fit singular.** v1, v2 and the dither moved
+  together over three cycles. The warm-up moves them apart now, and the fit's test catches a
   singular set.
 - **The quantizer bench read rotation_error 6.2 mV instead of 0.02 mV at tt with the gates read
   0.1 ns before the strobe.** The sampling switches are already turning off then, and the gates
@@ -280,7 +280,7 @@ Benches
   transients: about 2.5 and 5 minutes.
 - **Whole-circuit runs took about 50 CPU minutes (fast) and 68 (low power) with the rotation
   and the drawn array.** Those decks now set reltol 2e-3 (at tt: err_pct 0.227% against 0.263%,
-  the same supply current, 22% less CPU) and take 32 lead-in cycles instead of 64, since reset
+  the same supply current, 22% less CPU) and take 32 warm-up cycles instead of 64, since reset
   now leaves both integrators at zero.
 - **Device bypass and reltol 3e-3 moved the start-up figures (startup, tt).** Both were tried to
   cut CI time. ``.options bypass=1`` took 15% off a short fast-mode run but left the second

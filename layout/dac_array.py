@@ -20,7 +20,7 @@ BOTTOM_X = SD_TRACK[-1] + 480                                    # bottom plate'
 STRIP_END = BOTTOM_X + 200
 PLATE_X, PLATE_Y, PLATE = STRIP_END + 1020, 800, 8150
 CAPM_END = PLATE_X + 200 + 7750
-# Both top-plate trunks on met3, capm.11 needs 1.34 um from capm; the far side's leads cross the
+# Both top-plate trunks on met3, capm.11 needs 1.34 um from capm; the far side's straps cross the
 # near trunk. Trunks 0.34 wide, 2.66 um apart and 3 um from the mirrored column's: topp to topn
 # loads the summing nodes twice, as a differential load.
 NEAR_X = (CAPM_END + 1400, CAPM_END + 1740)
@@ -30,7 +30,7 @@ EAR_END = PLATE_X + PLATE + 750                 # dummy's met3 ear
 TAB_Y = 4875
 STACK_Y = 1000
 VIA3_INSET = 2000
-LEAD = 250
+STRAP_HALF = 250
 BUS_PITCH = 1000
 ROWS_TOP = 6 * TILE_Y
 # met4 top-plate buses between vss shields, so that each sees the same neighbours; 1.5 um gaps,
@@ -148,7 +148,7 @@ class Layout:
         return yb + 410
 
     def mim(self, ox, oy, top_end, top_via):
-        """MIM unit; the met4 lead leaves its top plate to the right"""
+        """MIM unit; the met4 strap leaves its top plate to the right"""
         px, py = ox + PLATE_X, oy + PLATE_Y
         self.rect(MET3, px, py, px + PLATE, py + PLATE)
         cx, cy = px + 200, py + 200
@@ -163,7 +163,7 @@ class Layout:
         self.rect(MET4, cx + first - 65, cy + first - 65, cx + 7750 - first + 65,
                   cy + 7750 - first + 65)
         ly = oy + TAB_Y
-        self.rect(MET4, cx + 7750 - first - 200, ly - LEAD, ox + top_end, ly + LEAD)
+        self.rect(MET4, cx + 7750 - first - 200, ly - STRAP_HALF, ox + top_end, ly + STRAP_HALF)
         if top_via is not None:
             self.square(VIA3, ox + top_via, ly, 200)
         # bottom plate tab to its met2 riser
@@ -211,7 +211,7 @@ def dummy(lay, ox, oy):
 
 
 def column(lay, col, far):
-    """four units; the side `far` leads to the outer trunk"""
+    """four units; the side `far` connects to the outer trunk"""
     ox = col * TILE_X
     units = [PLACE[row][col - 1] for row in range(4)]
     controls = []

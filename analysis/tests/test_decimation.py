@@ -12,14 +12,14 @@ from decimation import RecordError, error_pct, sinc2  # noqa: E402
 from ideal_loop import modulate  # noqa: E402
 import modulator_post  # noqa: E402
 
-LEAD_IN = 32
+WARM_UP = 32
 MEASURED = 256
 PERIOD = 50e-9
 
 
 def ideal_record():
-    index = np.arange(LEAD_IN + MEASURED + 1)
-    inputs = 0.4 * np.sin(2 * np.pi * (index - LEAD_IN) / MEASURED)
+    index = np.arange(WARM_UP + MEASURED + 1)
+    inputs = 0.4 * np.sin(2 * np.pi * (index - WARM_UP) / MEASURED)
     levels, _, _ = modulate(inputs)
     codes = np.concatenate([[4], np.round(levels[:-1] / 0.2 + 4)])
     return codes, inputs
@@ -55,43 +55,43 @@ def test_filter_has_unity_gain_and_fills():
 
 def test_ideal_sequence_aligned():
     codes, inputs = ideal_record()
-    assert error_pct(codes, inputs, LEAD_IN, MEASURED) < 0.3
+    assert error_pct(codes, inputs, WARM_UP, MEASURED) < 0.3
 
 
 @pytest.mark.parametrize("shift", [1, -1])
 def test_sequence_shifted_one_cycle(shift):
     codes, inputs = ideal_record()
     shifted = np.roll(codes, shift)
-    assert error_pct(shifted, inputs, LEAD_IN, MEASURED) > 1.0
+    assert error_pct(shifted, inputs, WARM_UP, MEASURED) > 1.0
 
 
 @pytest.mark.parametrize("scale", [2.0, -1.0])
 def test_wrong_gain_or_sign(scale):
     codes, inputs = ideal_record()
-    assert error_pct(codes, scale * inputs, LEAD_IN, MEASURED) > 10
+    assert error_pct(codes, scale * inputs, WARM_UP, MEASURED) > 10
 
 
 def test_truncated_sequence_fails():
     codes, inputs = ideal_record()
     with pytest.raises(RecordError, match="cycles"):
-        error_pct(codes[:-2], inputs[:-2], LEAD_IN, MEASURED)
+        error_pct(codes[:-2], inputs[:-2], WARM_UP, MEASURED)
 
 
 def test_code_out_of_range_fails():
     codes, inputs = ideal_record()
     codes[100] = 9
     with pytest.raises(RecordError, match="outside"):
-        error_pct(codes, inputs, LEAD_IN, MEASURED)
+        error_pct(codes, inputs, WARM_UP, MEASURED)
 
 
 def sine_source():
     # the waveform's cycle k ends phase 1 at (k + 1.5) PERIOD
-    return lambda time: 0.4 * np.sin(2 * np.pi * (time / PERIOD - 1.5 - LEAD_IN) / MEASURED)
+    return lambda time: 0.4 * np.sin(2 * np.pi * (time / PERIOD - 1.5 - WARM_UP) / MEASURED)
 
 
 def waveform_codes():
-    index = np.arange(LEAD_IN + MEASURED + 2)
-    inputs = 0.4 * np.sin(2 * np.pi * (index - LEAD_IN) / MEASURED)
+    index = np.arange(WARM_UP + MEASURED + 2)
+    inputs = 0.4 * np.sin(2 * np.pi * (index - WARM_UP) / MEASURED)
     levels, _, _ = modulate(inputs)
     return np.concatenate([[4], np.round(levels / 0.2 + 4)])
 

@@ -8,11 +8,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import replay  # noqa: E402
 from decimation import RecordError  # noqa: E402
-from modulator_post import LEAD_IN, MEASURED  # noqa: E402
+from modulator_post import WARM_UP, MEASURED  # noqa: E402
 
 VDD = 1.8
 CYCLE = 50e-9
-CYCLES = LEAD_IN + MEASURED + 4
+CYCLES = WARM_UP + MEASURED + 4
 
 
 def synthetic_record(cycles=CYCLES):
@@ -51,7 +51,7 @@ def test_states_align_code_with_its_input():
 
 
 def test_truncated_record_fails():
-    record, *_ = synthetic_record(LEAD_IN + MEASURED - 10)
+    record, *_ = synthetic_record(WARM_UP + MEASURED - 10)
     with pytest.raises(RecordError, match="truncated"):
         replay.states(record, VDD)
 

@@ -32,7 +32,7 @@ def main():
     else:
         schedule = block_figures.run_schedule((arguments.folder / "quantizer.log").read_text())
     rows = block_figures.cycle_readings(data, schedule, arguments.vdd)
-    chosen = [row for row in rows[2 if arguments.old else block_figures.LEAD_IN:]
+    chosen = [row for row in rows[2 if arguments.old else block_figures.WARM_UP:]
               if row["comparator"] == arguments.comparator and row["state"] == arguments.state]
     record = {"run": arguments.label, "comparator": arguments.comparator,
               "state": arguments.state, "read_ns": [round(float(t), 4) for t in block_figures.READ_NS],
